@@ -1,0 +1,57 @@
+Design notes
+============
+
+Each entry records a design failure met while building the slice, its cause and the fix taken. Figures
+are from schematic simulations in ngspice with the ASAP7 models, run at the corner named.
+
+rx_amp linearity with a diode-connected load
+--------------------------------------------
+
+An inverter loaded by a diode-connected inverter was the first rx_amp. Over many fin ratios and with
+drain resistors its large-signal gain departed from the small-signal gain by 18 to 30% within 200 mV of
+the trip point, against the 10% that the level search needs. rx_amp is now an inverter used as the
+core of an inverting amplifier, with R1 from the plate to its input and R2 from its output back to its
+input, and C1 and C2 across them so the gain holds above 1 GHz. Its gain is 1.02 to 1.08 and its
+linearity error 2.4 to 5.7% over the five corners (char_rx_amp bench). R1 is a second restore path for
+the plate beside R_f, and the combined time constant is about 19 ns at ff against the 5.5 ns minimum.
+
+Settle released at the end of a run
+-----------------------------------
+
+With settle shunting R_f through a strong switch, the plate followed each run of the level pattern and
+was frozen half a swing away from its balanced mean when settle fell at a run boundary (-104 mV at tt).
+A weak switch averages the pattern but has not converged within 32 bits. The lane preamble now starts
+four bits into the level pattern, so settle falls in the middle of a run, where the plate passes through
+its balanced mean, and the settle path is a transmission gate in series with 25 kohm.
+
+clk_rx settle across the feedback resistor
+------------------------------------------
+
+A transmission gate across clk_rx's R_f loaded the amplifier output, so the plate settled 8 to 13 mV from
+its running operating point, and the limiting amplifier's low large-signal loop gain left R_f to correct
+that over about 130 ns. An abrupt release also froze the clock ripple onto the plate. The settle path now
+runs from the plate through a transmission gate and 3 kohm to a replica inverter biased at the trip
+point, and the switch gates are slowed to open over about 1 ns. The duty cycle of clk is within 50 +- 1.2%
+at every corner after settle.
+
+clk3g2 polarity
+---------------
+
+tx_mux4 needs clk3g2 in phase with the clock that drives the 1.6 GHz divider. A single inverting clk_buf
+on that net left 8 to 25 ps of hold margin in the second stage and moved the slot order by two. clk_buf is
+a non-inverting pair of inverters.
+
+deser4 retiming margin
+----------------------
+
+The strobe retiming samples on a rising or a falling clock edge half a period (78 ps) apart, so no
+strobe_sel rule can keep 40 ps of set-up and hold on every code. The rule keeps at least 36.6 ps (ss_cold)
+and the framing bench shows no framing error over the swept delays. The 40 ps figure of the plan is not
+met and stands as 36.6 ps.
+
+Lane simulation time
+--------------------
+
+The transistor lane holds about 1,790 devices and the OSDI BSIM-CMG model costs about 12 us an
+evaluation, so a 0.5 ps time step gave roughly 230 CPU seconds a nanosecond. A 1 ps maximum step and the
+KLU solver bring it to about 80 CPU seconds a nanosecond, and the lane saves only the nets it measures.

@@ -1,0 +1,37 @@
+import numpy as np
+
+
+def charge(time, current, t_start, t_stop):
+    """Trapezoid integral of current over [t_start, t_stop], in coulombs.
+
+    The sign is ngspice's: i(vsource) flows into the source's positive node,
+    so a supply that delivers power gives a negative charge."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current must be 1-d arrays of equal length, at least 2")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    if not t_stop > t_start:
+        raise ValueError(f"window stop {t_stop} is not after start {t_start}")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise ValueError(f"window [{t_start:.6e}, {t_stop:.6e}] outside the data "
+                         f"[{time[0]:.6e}, {time[-1]:.6e}]")
+
+    inside = (time > t_start) & (time < t_stop)
+    points = np.concatenate(([t_start], time[inside], [t_stop]))
+    samples = np.interp(points, time, current)
+    return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1])) / 2)
+
+
+def supply_energy(time, current, volts, t_start, t_stop):
+    """Energy that a DC supply delivers over the window, positive when it delivers."""
+    return -volts * charge(time, current, t_start, t_stop)
+
+
+def energy_per_bit(per_bit_joules, shared_joules, shared_over, bits):
+    if not bits > 0:
+        raise ValueError(f"bit count {bits} must be positive")
+    if not shared_over > 0:
+        raise ValueError(f"shared_over {shared_over} must be positive")
+    return (per_bit_joules + shared_joules / shared_over) / bits

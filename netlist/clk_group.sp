@@ -1,0 +1,58 @@
+* clk_group
+.subckt clk_group clk_in clkb_in settle
++ tx_clk tx_clkb tx_clk3g2 tx_clk1g6
++ rx_clk rx_clkb rx_strobe rx_clk_near rx_clkb_near rx_strobe_near rx_clk800
++ vdd_ctx vdd_crx vss
+
+* transmit clock tree
+Xtx_buf clk_in tx_clk vdd_ctx vss clk_buf
+Xtx_bufb clkb_in tx_clkb vdd_ctx vss clk_buf
+Xtx_div3g2 tx_clk tx_clkb tx_c3 tx_c3b vdd_ctx vss clk_div2
+Xtx_div1g6 tx_c3 tx_c3b tx_c1 tx_c1b vdd_ctx vss clk_div2
+Xtx_buf3g2 tx_c3 tx_clk3g2 vdd_ctx vss clk_buf
+Xtx_buf1g6 tx_c1 tx_clk1g6 vdd_ctx vss clk_buf
+
+* forwarded clock, a replica of the data transmitter with all six segments on
+Xfwd_mux vdd_ctx vss tx_clk tx_clkb fwd vdd_ctx vss tx_mux2
+Xfwd_driver fwd vdd_ctx vdd_ctx vdd_ctx vdd_ctx vdd_ctx vdd_ctx fwd_seg0 fwd_seg1 fwd_seg2 fwd_seg3 fwd_seg4 fwd_seg5
++ vdd_ctx vss tx_driver
+Xfwd_plate fwd_seg0 fwd_seg1 fwd_seg2 fwd_seg3 fwd_seg4 fwd_seg5 fwd_rx vss vss vss plate_pair
+
+* forwarded clock receiver
+Xclk_rx fwd_rx settle rclk rclkb vdd_crx vss clk_rx
+
+* spine, 4 sites of 80 um between stages
+Xspine_root rclk spine_clk vdd_crx vss clk_buf
+Rspine_clk1 spine_clk rx_clk_near {128*res_scale}
+Cspine_clk1a spine_clk vss {32f*cap_scale*wire_scale}
+Cspine_clk1b rx_clk_near vss {32f*cap_scale*wire_scale}
+Xspine_rep rx_clk_near spine_clk2 vdd_crx vss clk_buf
+Rspine_clk2 spine_clk2 rx_clk {128*res_scale}
+Cspine_clk2a spine_clk2 vss {32f*cap_scale*wire_scale}
+Cspine_clk2b rx_clk vss {32f*cap_scale*wire_scale}
+
+Xspine_rootb rclkb spine_clkb vdd_crx vss clk_buf
+Rspine_clkb1 spine_clkb rx_clkb_near {128*res_scale}
+Cspine_clkb1a spine_clkb vss {32f*cap_scale*wire_scale}
+Cspine_clkb1b rx_clkb_near vss {32f*cap_scale*wire_scale}
+Xspine_repb rx_clkb_near spine_clkb2 vdd_crx vss clk_buf
+Rspine_clkb2 spine_clkb2 rx_clkb {128*res_scale}
+Cspine_clkb2a spine_clkb2 vss {32f*cap_scale*wire_scale}
+Cspine_clkb2b rx_clkb vss {32f*cap_scale*wire_scale}
+
+* receive dividers
+Xrx_div3g2 rclk rclkb rx_c3 rx_c3b vdd_crx vss clk_div2
+Xrx_div1g6 rx_c3 rx_c3b rx_c1 rx_c1b vdd_crx vss clk_div2
+Xrx_div800 rx_c1 rx_c1b rx_c8 rx_c8b vdd_crx vss clk_div2
+Xrx_buf800 rx_c8 rx_clk800 vdd_crx vss clk_buf
+
+* strobe spine
+Xstrobe_root rx_c1 spine_strobe vdd_crx vss clk_buf
+Rspine_strobe1 spine_strobe rx_strobe_near {128*res_scale}
+Cspine_strobe1a spine_strobe vss {32f*cap_scale*wire_scale}
+Cspine_strobe1b rx_strobe_near vss {32f*cap_scale*wire_scale}
+Xstrobe_rep rx_strobe_near spine_strobe2 vdd_crx vss clk_buf
+Rspine_strobe2 spine_strobe2 rx_strobe {128*res_scale}
+Cspine_strobe2a spine_strobe2 vss {32f*cap_scale*wire_scale}
+Cspine_strobe2b rx_strobe vss {32f*cap_scale*wire_scale}
+.ends

@@ -1,0 +1,59 @@
+* tx_mux2
+.subckt tx_mux2_latch d en enb q vdd vss
+
+* pass gate
+Npn d en store vss nmos_lvt l=20n nfin=2 ; 2 fins for a fast pass at 6.4 GHz
+Npp d enb store vdd pmos_lvt l=20n nfin=2 ; 2 fins for a fast pass at 6.4 GHz
+
+* output inverter
+Non q store vss vss nmos_lvt l=20n nfin=2 ; 2 fins to drive the next pass gate or select
+Nop q store vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins to drive the next pass gate or select
+
+* keeper, on while the pass gate is off
+Nkp1 keep_p q vdd vdd pmos_lvt l=20n nfin=1
+Nkp2 store en keep_p vdd pmos_lvt l=20n nfin=1
+Nkn2 store enb keep_n vss nmos_lvt l=20n nfin=1
+Nkn1 keep_n q vss vss nmos_lvt l=20n nfin=1
+
+* wire
+Cwstore store vss {0.15f*cap_scale*wire_scale}
+Cwkeep_p keep_p vss {0.15f*cap_scale*wire_scale}
+Cwkeep_n keep_n vss {0.15f*cap_scale*wire_scale}
+Cwq q vss {0.15f*cap_scale*wire_scale}
+.ends
+
+.subckt tx_mux2 d_even d_odd clk clkb out vdd vss
+
+* retiming, both bits captured on the rising edge of clk
+Xeven d_even clkb clk even_b vdd vss tx_mux2_latch
+Xodda d_odd clkb clk odd_b vdd vss tx_mux2_latch
+Xoddb odd_b clk clkb odd vdd vss tx_mux2_latch
+Nobn odd_r odd vss vss nmos_lvt l=20n nfin=2 ; 2 fins to match the even latch output
+Nobp odd_r odd vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins to match the even latch output
+
+* select, even while clk is high and odd while clkb is high
+Nep1 even_p even_b vdd vdd pmos_lvt l=20n nfin=5 ; 5 fins so the stacked pull-up matches the pull-down
+Nep2 mid clkb even_p vdd pmos_lvt l=20n nfin=5 ; 5 fins so the stacked pull-up matches the pull-down
+Nen2 mid clk even_n vss nmos_lvt l=20n nfin=4 ; 4 fins to drive the output buffer
+Nen1 even_n even_b vss vss nmos_lvt l=20n nfin=4 ; 4 fins to drive the output buffer
+Nop1 odd_p odd_r vdd vdd pmos_lvt l=20n nfin=5 ; 5 fins so the stacked pull-up matches the pull-down
+Nop2 mid clk odd_p vdd pmos_lvt l=20n nfin=5 ; 5 fins so the stacked pull-up matches the pull-down
+Non2 mid clkb odd_n vss nmos_lvt l=20n nfin=4 ; 4 fins to drive the output buffer
+Non1 odd_n odd_r vss vss nmos_lvt l=20n nfin=4 ; 4 fins to drive the output buffer
+
+* output buffer
+Nb1n out_b mid vss vss nmos_lvt l=20n nfin=4 ; taper toward the driver load
+Nb1p out_b mid vdd vdd pmos_lvt l=20n nfin=4 ; taper toward the driver load
+Nb2n out out_b vss vss nmos_lvt l=20n nfin=12 ; 24 plus 24 fins of driver gates
+Nb2p out out_b vdd vdd pmos_lvt l=20n nfin=12 ; 24 plus 24 fins of driver gates
+
+* wire
+Cwodd_r odd_r vss {0.15f*cap_scale*wire_scale}
+Cweven_p even_p vss {0.15f*cap_scale*wire_scale}
+Cweven_n even_n vss {0.15f*cap_scale*wire_scale}
+Cwodd_p odd_p vss {0.15f*cap_scale*wire_scale}
+Cwodd_n odd_n vss {0.15f*cap_scale*wire_scale}
+Cwmid mid vss {0.15f*cap_scale*wire_scale}
+Cwout_b out_b vss {0.15f*cap_scale*wire_scale}
+Cwout out vss {0.15f*cap_scale*wire_scale}
+.ends

@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from measure import codes, eye, prbs
+
+UI = 78.125e-12
+
+
+def nrz(bits, t_first, edge, high=0.6, low=0.2, step=1e-12, tail=4):
+    """Linear edges centred on the bit boundaries."""
+    time = np.arange(0, t_first + (len(bits) + tail) * UI, step)
+    levels = np.where(np.asarray(bits) == 1, high, low)
+    values = np.full(time.size, levels[0])
+    for index in range(1, len(bits)):
+        if levels[index] == levels[index - 1]:
+            continue
+        boundary = t_first + index * UI
+        ramp = np.clip((time - boundary + edge / 2) / edge, 0, 1)
+        values = np.where(time >= boundary - edge / 2, levels[index - 1] + (levels[index] - levels[index - 1]) * ramp, values)
+    return time, values
+
+
+def test_bit_start_finds_known_start():
+    bits = prbs.prbs7(60)
+    time, values = nrz(bits, 123e-12, UI)
+    assert eye.bit_start(time, values, UI, bits, 50e-12, 200e-12) == pytest.approx(123e-12, abs=1.5e-12)
+
+
+def test_bit_start_near_either_end_of_search():
+    bits = prbs.prbs7(60)
+    for t_first, t_lo, t_hi in ((60e-12, 55e-12, 130e-12), (125e-12, 55e-12, 130e-12)):
+        time, values = nrz(bits, t_first, UI)
+        assert eye.bit_start(time, values, UI, bits, t_lo, t_hi) == pytest.approx(t_first, abs=1.5e-12)
+
+
+def test_bit_start_flat_tops_give_the_middle():
+    bits = prbs.prbs7(60)
+    time, values = nrz(bits, 123e-12, 20e-12)
+    assert eye.bit_start(time, values, UI, bits, 90e-12, 160e-12) == pytest.approx(123e-12, abs=3e-12)
+
+
+def test_bit_start_inverted_bits_miss():
+    bits = prbs.prbs7(60)
+    time, values = nrz(bits, 123e-12, UI)
+    inverted = [1 - bit for bit in bits]
+    assert abs(eye.bit_start(time, values, UI, inverted, 50e-12, 200e-12) - 123e-12) > 20e-12
+
+
+def test_bit_start_rejects_short_waveform_and_single_value():
+    bits = prbs.prbs7(60)
+    time, values = nrz(bits, 123e-12, UI, tail=0)
+    with pytest.raises(ValueError):
+        eye.bit_start(time, values, UI, bits, 50e-12, 400e-12)
+    with pytest.raises(ValueError):
+        eye.bit_start(time, values, UI, [1] * 10, 50e-12, 100e-12)
+
+
+def test_levels_high_and_low():
+    bits = prbs.prbs7(40)
+    time, values = nrz(bits, 100e-12, 20e-12)
+    high, low = eye.levels(time, values, UI, 100e-12, bits, UI / 2)
+    assert high == pytest.approx(0.6, abs=1e-9)
+    assert low == pytest.approx(0.2, abs=1e-9)
+    time, values = nrz(bits, 100e-12, 20e-12, high=0.2, low=0.6)
+    high, low = eye.levels(time, values, UI, 100e-12, bits, UI / 2)
+    assert (high, low) == (pytest.approx(0.2, abs=1e-9), pytest.approx(0.6, abs=1e-9))
+
+
+def test_baseline_drift_of_a_ramp():
+    bits = prbs.prbs7(127)
+    time, values = nrz(bits, 100e-12, 20e-12)
+    slope = 0.010 / (127 * UI)
+    drifting = values + slope * (time - 100e-12)
+    # the window centres lie (127 - 32) UI apart
+    expected = slope * (127 - 32) * UI
+    assert eye.baseline_drift(time, drifting, UI, 100e-12, bits, UI / 2) == pytest.approx(expected, rel=0.02)
+    falling = values - slope * (time - 100e-12)
+    assert eye.baseline_drift(time, falling, UI, 100e-12, bits, UI / 2) == pytest.approx(expected, rel=0.02)
+    assert eye.baseline_drift(time, values, UI, 100e-12, bits, UI / 2) == pytest.approx(0, abs=1e-9)
+
+
+def test_baseline_drift_needs_two_windows():
+    bits = prbs.prbs7(40)
+    time, values = nrz(bits, 100e-12, 20e-12)
+    with pytest.raises(ValueError):
+        eye.baseline_drift(time, values, UI, 100e-12, bits, UI / 2)
+
+
+def test_locate_known_shift_with_errors():
+    sent = [1, 0] * 32 + prbs.prbs7(127) + prbs.prbs7(20)
+    for shift in (5, -3):
+        received = list(sent[max(0, -shift):]) if shift < 0 else [0] * shift + list(sent)
+        received[64 + shift + 10] ^= 1
+        received[64 + shift + 100] ^= 1
+        assert prbs.locate(received, sent, 64, 127) == (shift, 2, 127)
+
+
+def test_locate_rejects_bad_windows():
+    sent = prbs.prbs7(100)
+    with pytest.raises(ValueError):
+        prbs.locate(sent, sent, 50, 127)
+    with pytest.raises(ValueError):
+        prbs.locate(sent[:20], sent, 0, 50)
+    with pytest.raises(ValueError):
+        prbs.locate([0, 2, 1], sent, 0, 2)
+
+
+def test_steering_position_rules():
+    assert codes.steering_position([28.6, 28.6, 20.0], tie=0.1) == 1
+    assert codes.steering_position([30.0, 20.0, 10.0], tie=0.1) == 0
+    assert codes.steering_position([10.0, 20.0, 30.0], tie=0.1) == 2
+    assert codes.steering_position([30.0, 29.95, 10.0], tie=0.1) == 1
+    assert codes.steering_position([30.0, 10.0, 29.95], tie=0.1) == 0
+    assert codes.steering_position([29.95, 10.0, 30.0], tie=0.1) == 0
+    with pytest.raises(ValueError):
+        codes.steering_position([1.0, 2.0], tie=0.1)
+
+
+def test_dac_code_known_values():
+    low, high = 0.14, 0.7 * (0.2 + 0.6 * 127 / 128)
+    assert codes.dac_code(0.35, low, high) == 64
+    assert codes.dac_code(low, low, high) == 0
+    assert codes.dac_code(high, low, high) == 127
+    assert codes.dac_code(0.0, low, high) == 0
+    assert codes.dac_code(0.9, low, high) == 127
+    with pytest.raises(ValueError):
+        codes.dac_code(0.35, high, low)
+
+
+def test_deskew_code_nearest_either_side():
+    delays = [10.0, 12.0, 15.0, 19.0]
+    assert codes.deskew_code(delays, 14.0) == 2
+    assert codes.deskew_code(delays, 12.9) == 1
+    assert codes.deskew_code(delays[::-1], 14.0) == 1
+    with pytest.raises(ValueError):
+        codes.deskew_code([], 1.0)
+
+
+def test_centre_targets_within_table():
+    delays = np.linspace(30.0, 230.0, 64)
+    targets = codes.centre_targets(delays, 0, 10.0, 78.125)
+    assert targets == pytest.approx([40.0, 118.125, 196.25])
+    assert codes.centre_targets(delays, 63, -10.0, 78.125) == pytest.approx([63.75, 141.875, 220.0])
