@@ -18,13 +18,20 @@ WORD_PERIOD = 8 * UI
 PREAMBLE_BITS = 64
 SETTLE_BITS = 32
 PRBS_BITS = 127
-PRE_RUN_PRBS_BITS = 32
-PRE_RUN_PREAMBLE_BITS = 48
+PRE_RUN_PRBS_BITS = 24
+PRE_RUN_PREAMBLE_BITS = 40
+# bits simulated after the stream ends: the pre-run needs the slicer input only,
+# the lane the deserialiser outputs too
+PRE_RUN_FLUSH_BITS = 16
+FLUSH_BITS = 36
 SHARED_OVER = 16
 EDGE = 15e-12
 SOURCE_OHMS = 200
 SAMPLE_AFTER_STROBE = 600e-12
 NEIGHBOUR_PHASES = (42, 85)
+# lag of the strobe's rising edge after the even clock's rising edge at which deser4
+# retimes on the rising edge; outside it, strobe_sel takes the falling edge
+STROBE_RISING_WINDOW = (46.5e-12, 124.6e-12)
 
 CHARACTERISATION = {
     "char_rx_amp": ("rx_amp_gain", "rx_amp_linearity_pct", "rx_amp_trip_v", "rx_amp_supply_ua"),
@@ -57,49 +64,61 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def simulate(folder, name, body, levels=False):
+def start(folder, name, body, levels=False):
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     if levels:
         includes += [str(ROOT / "netlist" / f"{level}.sp") for level in LEVELS]
     deck = folder / f"{name}.sp"
     deck.write_text(f"{name}\n" + "".join(f".include {path}\n" for path in includes) + body)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
-    for line in (result.stdout + result.stderr).splitlines():
+    with open(folder / f"{name}.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return name, process
+
+
+def finish(folder, job):
+    name, process = job
+    status = process.wait()
+    text = (folder / f"{name}.log").read_text()
+    if status != 0:
+        raise RuntimeError(f"{name}: ngspice exited {status}, see {name}.log")
+    for line in text.splitlines():
         if FAILURE.search(line) and "warning" not in line.lower():
             raise RuntimeError(f"{name}: {line.strip()}")
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
 
 
-def characterise(folder):
-    figures = {}
-    for bench, names in CHARACTERISATION.items():
-        text = (ROOT / "benches" / f"{bench}.sp").read_text()
-        body = text.split("\n", 1)[1]
-        result = simulate(folder, bench, body)
-        missing = [name for name in names if name not in result]
-        if missing:
-            raise RuntimeError(f"{bench}: no figure {', '.join(missing)}")
-        figures.update({name: result[name] for name in names})
+def start_bench(folder, bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    return start(folder, bench, text.split("\n", 1)[1])
+
+
+def finish_bench(folder, job):
+    result = finish(folder, job)
+    names = CHARACTERISATION[job[0]]
+    missing = [name for name in names if name not in result]
+    if missing:
+        raise RuntimeError(f"{job[0]}: no figure {', '.join(missing)}")
+    return {name: result[name] for name in names}
+
+
+def deskew_table(folder):
     table = np.loadtxt(folder / "deskew_table.txt")
     if table.shape != (64, 2) or not np.array_equal(table[:, 0], np.arange(64)):
         raise RuntimeError("deskew_table.txt does not hold 64 codes")
-    return figures, table[:, 1] * 1e-12
+    return table[:, 1] * 1e-12
 
 
-def serial_stream(prbs_bits, preamble_bits=PREAMBLE_BITS):
+def serial_stream(prbs_bits, preamble_bits=PREAMBLE_BITS, tail=16):
     # the level pattern starts half a run in, so settle ends in the middle of a run,
     # where the plate passes through its balanced mean
     level = ([1] * 8 + [0] * 8) * (preamble_bits // 16 + 1)
     level = level[4:4 + preamble_bits]
-    tail = 16
     return level + prbs.prbs7(prbs_bits + tail)
 
 
@@ -234,23 +253,20 @@ def lane_deck(stream, settings, stop, data_file):
     return "\n".join(text)
 
 
-def run_lane(folder, name, stream, settings):
-    stop = CLOCK_START + (len(stream) + 48) * UI
-    data_file = f"{name}.txt"
-    simulate(folder, name, lane_deck(stream, settings, stop, data_file), levels=True)
+def start_lane(folder, name, stream, settings, flush_bits):
+    stop = CLOCK_START + (len(stream) + flush_bits) * UI
+    return start(folder, name, lane_deck(stream, settings, stop, f"{name}.txt"), levels=True)
+
+
+def finish_lane(folder, job):
+    finish(folder, job)
+    data_file = f"{job[0]}.txt"
     names = [probe.replace("xlane.", "").replace("xrx.", "") for probe in PROBES]
     text = (folder / data_file).read_text()
     if not text.strip():
-        raise RuntimeError(f"{name}: no waveform written")
+        raise RuntimeError(f"{job[0]}: no waveform written")
     data = wave.read_wrdata(folder / data_file, names)
     return {probe: data[short] for probe, short in zip(PROBES, names)} | {"time": data["time"]}
-
-
-def rising_edges(time, values, threshold):
-    above = values > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def slicer_input_eye(run, stream, first, count, earliest, latest):
@@ -263,98 +279,64 @@ def slicer_input_eye(run, stream, first, count, earliest, latest):
 
 def received_bits(run, vdd):
     time = run["time"]
-    strobes = rising_edges(time, run["v(rx_strobe)"], vdd / 2)
+    strobes = wave.rising_edges(time, run["v(rx_strobe)"], vdd / 2)
     samples = strobes + SAMPLE_AFTER_STROBE
     samples = samples[samples < time[-1]]
-    received = []
     even = [prbs.sample_bits(time, run[f"v(qe{pin})"], samples, vdd / 2) for pin in range(4)]
     odd = [prbs.sample_bits(time, run[f"v(qo{pin})"], samples, vdd / 2) for pin in range(4)]
-    for frame in range(samples.size):
-        for pin in range(4):
-            received += [even[pin][frame], odd[pin][frame]]
-    return received
+    return prbs.interleave(even, odd)
 
 
 def sampling_phase(run, t_first, name):
-    edges = rising_edges(run["time"], run[name], float(np.max(run[name])) / 2)
+    edges = wave.rising_edges(run["time"], run[name], float(np.max(run[name])) / 2)
     edges = edges[edges > t_first]
     return float(np.median(np.mod(edges - t_first, UI))), edges
 
 
-def wrap(shift):
-    return (shift + UI / 2) % UI - UI / 2
-
-
-def deskew_codes(delays, even_code, odd_code, even_shift, odd_shift):
-    """Even window with the most room whose odd partner, nearest in delay, lies in range."""
-    best = None
-    for even_target in codes.centre_targets(delays, even_code, even_shift, UI):
-        odd_targets = codes.centre_targets(delays, odd_code, odd_shift, UI)
-        if not odd_targets:
-            continue
-        odd_target = min(odd_targets, key=lambda target: abs(target - even_target))
-        if abs(odd_target - even_target) > UI / 2:
-            continue
-        room = min(even_target - delays.min(), delays.max() - even_target,
-                   odd_target - delays.min(), delays.max() - odd_target)
-        if best is None or room > best[0]:
-            best = (room, even_target, odd_target)
-    if best is None:
-        raise RuntimeError("no deskew window with an odd partner in range")
-    return codes.deskew_code(delays, best[1]), codes.deskew_code(delays, best[2])
-
-
-def strobe_phase(clock_edges, strobe_edges):
-    """strobe_sel for the even deser4: 0 retimes on the rising edge of its clock, 1 on the falling one.
-
-    The rising edge serves while the strobe's rising edge lies 46.5 to 124.6 ps after
-    a clock rising edge, which keeps about 37 ps of set-up and hold on either phase."""
-    lags = [(strobe - clock_edges[clock_edges <= strobe].max()) % PERIOD
-            for strobe in strobe_edges if np.any(clock_edges <= strobe)]
-    if not lags:
-        raise RuntimeError("no clock edge before a strobe edge")
-    lag = float(np.median(lags))
-    return 0 if 46.5e-12 <= lag < 124.6e-12 else 1
-
-
 def main():
     folder, vdd = environment()
-    figures, delays = characterise(folder)
-    low, high = figures["ref_dac_low_v"], figures["ref_dac_high_v"]
-    step = (high - low) / 127
-    gain = figures["rx_amp_gain"]
 
+    # block characterisation, side by side, and the pre-run as soon as the front end is known
+    jobs = {bench: start_bench(folder, bench) for bench in CHARACTERISATION}
+    figures = finish_bench(folder, jobs["char_rx_amp"]) | finish_bench(folder, jobs["char_plate"])
+    gain = figures["rx_amp_gain"]
+    nominal_low, nominal_high = 0.2 * vdd, vdd * (0.2 + 0.6 * 127 / 128)
     separations = [figures[f"plate_swing_pos{index}_mv"] * gain for index in range(3)]
     settings = {
-        "position": codes.steering_position(separations, tie=2 * step * 1e3),
-        "vref_even": codes.dac_code(figures["rx_amp_trip_v"], low, high),
-        "vref_odd": codes.dac_code(figures["rx_amp_trip_v"], low, high),
+        "position": codes.steering_position(separations, tie=2 * 0.6 * vdd / 128 * 1e3),
+        "vref_even": codes.dac_code(figures["rx_amp_trip_v"], nominal_low, nominal_high),
+        "vref_odd": codes.dac_code(figures["rx_amp_trip_v"], nominal_low, nominal_high),
         "deskew_even": 32, "deskew_odd": 32,
         "strobe_sel": 0,
         "launch_s": 0.6e-9,
     }
 
     # short run for the sampling phases and levels
-    stream = serial_stream(PRE_RUN_PRBS_BITS, PRE_RUN_PREAMBLE_BITS)
+    stream = serial_stream(PRE_RUN_PRBS_BITS, PRE_RUN_PREAMBLE_BITS, tail=0)
     log(f"lane: pre-run with {settings}")
-    pre = run_lane(folder, "lane_pre", stream, settings)
-    t_first, opening = slicer_input_eye(pre, stream, PRE_RUN_PREAMBLE_BITS, PRE_RUN_PRBS_BITS, 0.0, 3e-9)
+    pre_job = start_lane(folder, "lane_pre", stream, settings, PRE_RUN_FLUSH_BITS)
+    for bench in ("char_slicer", "char_ref_dac", "deskew"):
+        figures |= finish_bench(folder, jobs[bench])
+    delays = deskew_table(folder)
+    low, high = figures["ref_dac_low_v"], figures["ref_dac_high_v"]
+    pre = finish_lane(folder, pre_job)
+    t_first, opening = slicer_input_eye(pre, stream, PRE_RUN_PREAMBLE_BITS, PRE_RUN_PRBS_BITS, 0.1e-9, 1.0e-9)
     even_phase, _ = sampling_phase(pre, t_first, "v(xlane.xrx.clk_even)")
     odd_phase, _ = sampling_phase(pre, t_first, "v(xlane.xrx.clk_odd)")
-    even_code, odd_code = deskew_codes(delays, 32, 32, wrap(opening.phase - even_phase),
-                                       wrap(opening.phase - odd_phase))
+    even_code, odd_code = codes.deskew_pair(delays, 32, 32, codes.wrap(opening.phase - even_phase, UI),
+                                             codes.wrap(opening.phase - odd_phase, UI), UI)
     bits = stream[PRE_RUN_PREAMBLE_BITS:PRE_RUN_PREAMBLE_BITS + PRE_RUN_PRBS_BITS]
     level_high, level_low = eye.levels(pre["time"], pre["v(xlane.xrx.amp)"], UI, t_first, bits, opening.phase)
     middle = (level_high + level_low) / 2
 
     _, even_edges = sampling_phase(pre, 0.0, "v(xlane.xrx.clk_even)")
-    strobe_edges = rising_edges(pre["time"], pre["v(rx_strobe)"], vdd / 2)
+    strobe_edges = wave.rising_edges(pre["time"], pre["v(rx_strobe)"], vdd / 2)
     moved = even_edges + delays[even_code] - delays[32]
     settings |= {
         "vref_even": codes.dac_code(middle, low, high),
         "vref_odd": codes.dac_code(middle, low, high),
         "deskew_even": even_code, "deskew_odd": odd_code,
-        "strobe_sel": strobe_phase(moved, strobe_edges[strobe_edges > t_first]),
+        "strobe_sel": codes.strobe_select(moved, strobe_edges[strobe_edges > t_first], PERIOD, *STROBE_RISING_WINDOW),
         "launch_s": t_first - PRE_RUN_PREAMBLE_BITS * UI - CLOCK_START,
     }
     (folder / "codes.txt").write_text("".join(f"{key} = {value}\n" for key, value in settings.items()))
@@ -362,7 +344,7 @@ def main():
     # the lane with the codes
     stream = serial_stream(PRBS_BITS)
     log(f"lane: run with {settings}")
-    run = run_lane(folder, "lane", stream, settings)
+    run = finish_lane(folder, start_lane(folder, "lane", stream, settings, FLUSH_BITS))
     earliest = settings["launch_s"] - WORD_PERIOD
     t_first, opening = slicer_input_eye(run, stream, PREAMBLE_BITS, PRBS_BITS, earliest, earliest + 2 * WORD_PERIOD)
     bits = stream[PREAMBLE_BITS:PREAMBLE_BITS + PRBS_BITS]

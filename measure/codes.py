@@ -40,3 +40,47 @@ def centre_targets(delays, current_code, shift, period):
     first = int(np.ceil((low - base) / period))
     last = int(np.floor((high - base) / period))
     return [base + turn * period for turn in range(first, last + 1)]
+
+
+def wrap(shift, period):
+    """Shift folded into [-period / 2, period / 2)."""
+    if not period > 0:
+        raise ValueError("period must be positive")
+    return (shift + period / 2) % period - period / 2
+
+
+def deskew_pair(delays, even_code, odd_code, even_shift, odd_shift, ui):
+    """Even and odd deskew codes that centre both slicers.
+
+    Each slicer may move by its shift plus whole UIs. Of the even targets, the one
+    with the most room to the ends of the table is taken among those whose odd
+    partner (the odd target nearest in delay) lies within half a UI of it."""
+    delays = np.asarray(delays, dtype=float)
+    best = None
+    odd_targets = centre_targets(delays, odd_code, odd_shift, ui)
+    for even_target in centre_targets(delays, even_code, even_shift, ui):
+        if not odd_targets:
+            break
+        odd_target = min(odd_targets, key=lambda target: abs(target - even_target))
+        if abs(odd_target - even_target) > ui / 2:
+            continue
+        room = min(even_target - delays.min(), delays.max() - even_target,
+                   odd_target - delays.min(), delays.max() - odd_target)
+        if best is None or room > best[0]:
+            best = (room, even_target, odd_target)
+    if best is None:
+        raise ValueError("no deskew window with an odd partner in range")
+    return deskew_code(delays, best[1]), deskew_code(delays, best[2])
+
+
+def strobe_select(clock_edges, strobe_edges, period, low, high):
+    """strobe_sel from the lag of the strobe's rising edge after the clock's last rising edge.
+
+    0 (rising-edge retiming) while the median lag lies in [low, high), else 1."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    lags = [(strobe - clock_edges[clock_edges <= strobe].max()) % period
+            for strobe in strobe_edges if np.any(clock_edges <= strobe)]
+    if not lags:
+        raise ValueError("no clock edge before a strobe edge")
+    lag = float(np.median(lags))
+    return 0 if low <= lag < high else 1

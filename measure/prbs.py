@@ -80,3 +80,19 @@ def locate(received, sent, first, count):
         if best_errors is None or errors < best_errors:
             best_shift, best_errors = start - first, errors
     return best_shift, best_errors, count
+
+
+def interleave(even, odd):
+    """Serial bits from two deserialisers' outputs, oldest first: e0 o0 e1 o1 ...
+
+    even[pin][frame] and odd[pin][frame] hold each output pin sampled once a frame."""
+    if len(even) != len(odd) or not even:
+        raise ValueError("even and odd need the same, nonzero number of pins")
+    frames = {len(pin) for pin in list(even) + list(odd)}
+    if len(frames) != 1:
+        raise ValueError("every pin needs the same number of frames")
+    serial = []
+    for frame in range(frames.pop()):
+        for pin in range(len(even)):
+            serial += [even[pin][frame], odd[pin][frame]]
+    return serial

@@ -111,3 +111,15 @@ def value_at(time, values, t):
 
     result = np.interp(points, time, values)
     return float(result) if result.ndim == 0 else result
+
+
+def rising_edges(time, values, threshold):
+    """Times at which values cross the threshold upwards, interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be 1-d arrays of equal length, at least 2")
+    above = values > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])

@@ -1,4 +1,4 @@
-* ref_dac
+* ref_dac, written by netlist/ref_dac.py
 .subckt ref_dac c0 c1 c2 c3 c4 c5 c6 out vdd vss
 
 * string
