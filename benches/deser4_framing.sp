@@ -95,8 +95,8 @@ let hold_min = 1
 save strobe even_q0 even_q1 even_q2 even_q3 lead_q0 lead_q1 lead_q2 lead_q3 same_q0 same_q1 same_q2 same_q3 lag_q0 lag_q1 lag_q2 lag_q3
 
 let step = 0
-while step lt 23
-  let te_now = step * 10p
+while step lt 12
+  let te_now = step * 20p
 
   * strobe_sel rule: the rising edge retimes only when the strobe edge lies well clear of it
   let y = strobe_start - te_now

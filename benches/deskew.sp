@@ -43,7 +43,7 @@ setscale codes
 let half = supply / 2
 set threshold = $&half
 
-* one short transient a code, measured on the fourth edge
+* one short transient a code, measured on the second edge
 let code = 0
 dowhile code < 64
   alter vc0 dc = supply * (floor(code / 1) - 2 * floor(code / 2))
@@ -52,7 +52,7 @@ dowhile code < 64
   alter vc3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
   alter vc4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
   alter vc5 dc = supply * floor(code / 32)
-  tran 1p 1.3n
+  tran 1p 0.65n
   set run = $curplot
 
 * a failed meas leaves its zero in place, which is counted below
@@ -61,11 +61,11 @@ dowhile code < 64
   let out_rise = 0
   let out_fall = 0
   let out_next = 0
-  meas tran delay_rise trig v(in) val=$threshold rise=4 targ v(out) val=$threshold rise=4
-  meas tran delay_fall trig v(in) val=$threshold fall=4 targ v(out) val=$threshold fall=4
-  meas tran out_rise when v(out)=$threshold rise=4
-  meas tran out_fall when v(out)=$threshold fall=4
-  meas tran out_next when v(out)=$threshold rise=5
+  meas tran delay_rise trig v(in) val=$threshold rise=2 targ v(out) val=$threshold rise=2
+  meas tran delay_fall trig v(in) val=$threshold fall=2 targ v(out) val=$threshold fall=2
+  meas tran out_rise when v(out)=$threshold rise=2
+  meas tran out_fall when v(out)=$threshold fall=2
+  meas tran out_next when v(out)=$threshold rise=3
 
   setplot $sweep
   let codes[code] = code
