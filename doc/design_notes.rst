@@ -55,3 +55,22 @@ Lane simulation time
 The transistor lane holds about 1,790 devices and the OSDI BSIM-CMG model costs about 12 us an
 evaluation, so a 0.5 ps time step gave roughly 230 CPU seconds a nanosecond. A 1 ps maximum step and the
 KLU solver bring it to about 80 CPU seconds a nanosecond, and the lane saves only the nets it measures.
+
+A 2 ps time step
+----------------
+
+With the lane's maximum time step raised to 2 ps, ngspice stopped at 4.7 ns with "timestep too small" on
+the clock source node at tt. The lane keeps a 1 ps maximum step.
+
+Deskew sweep length
+-------------------
+
+The deskew bench first measured each code on the fourth clock edge of a 1.3 ns run, about 9 CPU minutes
+a corner. The line settles fully within one period (its slowest internal edge is 37 ps at ss_hot), so
+the second edge of a 0.65 ns run gives the same delays to within 0.01 ps at tt in half the time.
+
+Slicer with doubled wire loads
+------------------------------
+
+With every wire load doubled the slicer took 41.5 ps to resolve 20 mV at mid-span at ss_cold, against the
+40 ps that the level search needs. The wire2 run and its table are not made yet, so this stands open.

@@ -29,7 +29,8 @@ The last column says whether that test runs now or which later part brings it.
      - blocking
      - rx_amp gain 0.8 to 1.3 and within 10% of linear over 200 mV either side of its trip point. The
        slicer has complementary input pairs and resolves 20 mV in 40 ps from 0.2 to 0.8 of vdd.
-     - Lane bench rows rx_amp_gain_min, rx_amp_gain_max, rx_amp_linearity and slicer_resolve (now).
+     - Lane bench rows rx_amp_gain_min, rx_amp_gain_max, rx_amp_linearity, slicer_resolve_low and
+       slicer_resolve_high (now).
        threshold_error comes with the slicer bench.
    * - R3
      - The plate starts half a swing away from its balanced mean and decays with a 5.5 to 10 ns time

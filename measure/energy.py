@@ -1,17 +1,14 @@
 import numpy as np
 
+from .wave import waveform
+
 
 def charge(time, current, t_start, t_stop):
     """Trapezoid integral of current over [t_start, t_stop], in coulombs.
 
     The sign is ngspice's: i(vsource) flows into the source's positive node,
     so a supply that delivers power gives a negative charge."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise ValueError("time and current must be 1-d arrays of equal length, at least 2")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
+    time, current = waveform(time, current, "current")
     if not t_stop > t_start:
         raise ValueError(f"window stop {t_stop} is not after start {t_start}")
     if t_start < time[0] or t_stop > time[-1]:

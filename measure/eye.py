@@ -2,6 +2,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from .wave import waveform
+
 
 class Eye(NamedTuple):
     height: float
@@ -43,12 +45,7 @@ def fold(time, values, ui, t_first, bits, phases=64):
     if bits.all() or not bits.any():
         raise ValueError("bits hold only one value, so there is no eye")
 
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be 1-d arrays of equal length, at least 2")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
+    time, values = waveform(time, values)
 
     t_last = t_first + bits.size * ui
     tolerance = 1e-9 * ui

@@ -95,13 +95,19 @@ def read_wrdata(path, names):
     return result
 
 
-def value_at(time, values, t):
+def waveform(time, values, label="values"):
+    """time and values as float arrays, checked to be a waveform."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be 1-d arrays of equal length, at least 2")
+        raise ValueError(f"time and {label} must be 1-d arrays of equal length, at least 2")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time does not increase")
+    return time, values
+
+
+def value_at(time, values, t):
+    time, values = waveform(time, values)
 
     points = np.asarray(t, dtype=float)
     if not np.all(np.isfinite(points)):
@@ -115,10 +121,7 @@ def value_at(time, values, t):
 
 def rising_edges(time, values, threshold):
     """Times at which values cross the threshold upwards, interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be 1-d arrays of equal length, at least 2")
+    time, values = waveform(time, values)
     above = values > threshold
     index = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (threshold - values[index]) / (values[index + 1] - values[index])
