@@ -74,3 +74,13 @@ Slicer with doubled wire loads
 
 With every wire load doubled the slicer took 41.5 ps to resolve 20 mV at mid-span at ss_cold, against the
 40 ps that the level search needs. The wire2 run and its table are not made yet, so this stands open.
+
+Bit errors at ss_cold
+---------------------
+
+The lane made 12 errors in 127 bits at ss_cold with an eye of 181 mV and 0.69 UI at the slicer input,
+every one a 0 read as 1 and all but one on the even slicer. The bench takes the sampling phase of the
+largest opening, which lies at the late end of a flat eye, and puts the even clock 6 ps after it, about
+10 ps before the eye closes. The slicer decides a little after its clock edge, so it samples on the
+closing edge. The fix, not made yet, is to centre each slicer clock on the middle of the open window less
+the slicer's own sampling delay.

@@ -98,7 +98,7 @@ Second review
 -------------
 
 A second reading of the plan found four more cases. None of them is shown by a row at the binding
-geometry, so each is kept with the part that will show it.
+geometry, so each is kept with the part that will show it. The first was also simulated on the blocks.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,10 @@ geometry, so each is kept with the part that will show it.
        in the threshold.
      - major
      - Gain and DAC span are to be sized for the 1 um gap at ff plus slicer offset.
-     - A 1 um training case with seeded offsets (comes with the model and the slicer bench). Open.
+     - Shown on the schematic at ff_cold with a 1 um gap and no offset: the plate swings 402 mV at
+       position 1, rx_amp has a gain of 1.06 about a trip point of 0.351 V, so the low level lies near
+       0.139 V, below the DAC's lowest code (0.147 V) before any slicer offset. Open. A 1 um training case
+       with seeded offsets comes with the model and the slicer bench.
    * - S2
      - The safe strobe_sel phase depends on the code's delay, which the logic does not know, and the
        delay of one code differs by about half a clock period between ss and ff.
