@@ -46,7 +46,7 @@ from its own characterisation and a short pre-run at the same corner, not yet th
 The largest slow step (3.52 ps at ss_hot) is 2.45 times the mean step at ff_cold (1.44 ps), within the
 ratio of 3.15 that the step and range limits allow together. At tt the transmit side takes 0.013 pJ/bit,
 the receive side 0.025 pJ/bit and one sixteenth of the clock path 0.009 pJ/bit. The lane holds 1,740
-transistors, and the bench adds 48 more as the receive logic's inputs and the other 15 bits' clock loads.
+transistors, and the bench adds 38 more as the receive logic's inputs and the other 15 bits' clock loads.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their
 reasons. `make test` prints that list at its end.
