@@ -38,7 +38,8 @@ The last column says whether that test runs now or which later part brings it.
      - blocking
      - rx_amp and clk_rx shunt their feedback resistor while settle is high. The lane preamble and WAKE
        send the level pattern with settle high for 32 bits.
-     - Lane bench row baseline_drift (under 5 mV over the compared bits) and the PRBS rows (now).
+     - Lane bench row baseline_drift (under 5 mV over the compared bits) and the PRBS rows (now). The
+       drift is 1.2 mV at tt but 6.0 to 8.0 mV at ss_cold, ss_hot and ff_cold, so that row is pending.
    * - R4
      - Each deser4 retimed the shared strobe with its own clock, so over half the code range the odd
        group framed the wrong pair of bits and no word slip could find the marker.
@@ -76,7 +77,7 @@ The last column says whether that test runs now or which later part brings it.
      - The timing budget took one-sided errors once from a two-sided eye.
      - major
      - Budget per side of the eye centre, with the eye-closing terms named.
-     - eye_width_slow on the lane bench (runs now at the slow corners, pending until met).
+     - eye_width_slow on the lane bench (now, 0.69 UI at ss_cold and 0.70 UI at ss_hot).
    * - R10
      - PARK left no time for the 16-word sideband, so the first deskew codes were measured at the old
        steering position.
