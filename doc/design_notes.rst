@@ -84,3 +84,11 @@ largest opening, which lies at the late end of a flat eye, and puts the even clo
 10 ps before the eye closes. The slicer decides a little after its clock edge, so it samples on the
 closing edge. The fix, not made yet, is to centre each slicer clock on the middle of the open window less
 the slicer's own sampling delay.
+
+Deskew load nodes at the operating point
+----------------------------------------
+
+A switched load that is off is held only by leakage, so every deskew operating point needs gmin stepping,
+and one code at ss_hot fell back to source stepping. No run needed the transient fallback. A small
+pull-down on each load node would give it a defined bias, but it changes the load weights, so it waits for
+the next sizing of the line.
