@@ -82,11 +82,10 @@ def finish(folder, job):
     text = (folder / f"{name}.log").read_text()
     if status != 0:
         raise RuntimeError(f"{name}: ngspice exited {status}, see {name}.log")
+    figures = {}
     for line in text.splitlines():
         if FAILURE.search(line) and "warning" not in line.lower():
             raise RuntimeError(f"{name}: {line.strip()}")
-    figures = {}
-    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
@@ -260,12 +259,8 @@ def start_lane(folder, name, stream, settings, flush_bits):
 
 def finish_lane(folder, job):
     finish(folder, job)
-    data_file = f"{job[0]}.txt"
     names = [probe.replace("xlane.", "").replace("xrx.", "") for probe in PROBES]
-    text = (folder / data_file).read_text()
-    if not text.strip():
-        raise RuntimeError(f"{job[0]}: no waveform written")
-    data = wave.read_wrdata(folder / data_file, names)
+    data = wave.read_wrdata(folder / f"{job[0]}.txt", names)
     return {probe: data[short] for probe, short in zip(PROBES, names)} | {"time": data["time"]}
 
 
@@ -321,7 +316,7 @@ def main():
     low, high = figures["ref_dac_low_v"], figures["ref_dac_high_v"]
     pre = finish_lane(folder, pre_job)
     t_first, opening = slicer_input_eye(pre, stream, PRE_RUN_PREAMBLE_BITS, PRE_RUN_PRBS_BITS, 0.1e-9, 1.0e-9)
-    even_phase, _ = sampling_phase(pre, t_first, "v(xlane.xrx.clk_even)")
+    even_phase, even_edges = sampling_phase(pre, t_first, "v(xlane.xrx.clk_even)")
     odd_phase, _ = sampling_phase(pre, t_first, "v(xlane.xrx.clk_odd)")
     even_code, odd_code = codes.deskew_pair(delays, 32, 32, codes.wrap(opening.phase - even_phase, UI),
                                              codes.wrap(opening.phase - odd_phase, UI), UI)
@@ -329,7 +324,6 @@ def main():
     level_high, level_low = eye.levels(pre["time"], pre["v(xlane.xrx.amp)"], UI, t_first, bits, opening.phase)
     middle = (level_high + level_low) / 2
 
-    _, even_edges = sampling_phase(pre, 0.0, "v(xlane.xrx.clk_even)")
     strobe_edges = wave.rising_edges(pre["time"], pre["v(rx_strobe)"], vdd / 2)
     moved = even_edges + delays[even_code] - delays[32]
     settings |= {

@@ -58,9 +58,8 @@ def deskew_pair(delays, even_code, odd_code, even_shift, odd_shift, ui):
     delays = np.asarray(delays, dtype=float)
     best = None
     odd_targets = centre_targets(delays, odd_code, odd_shift, ui)
-    for even_target in centre_targets(delays, even_code, even_shift, ui):
-        if not odd_targets:
-            break
+    even_targets = centre_targets(delays, even_code, even_shift, ui) if odd_targets else []
+    for even_target in even_targets:
         odd_target = min(odd_targets, key=lambda target: abs(target - even_target))
         if abs(odd_target - even_target) > ui / 2:
             continue
