@@ -2,18 +2,18 @@
 .subckt tx_mux2_latch d en enb q vdd vss
 
 * pass gate
-Npn d en store vss nmos_lvt l=20n nfin=2 ; 2 fins for a fast pass at 6.4 GHz
-Npp d enb store vdd pmos_lvt l=20n nfin=2 ; 2 fins for a fast pass at 6.4 GHz
+Npn d en store vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07 ; 2 fins for a fast pass at 6.4 GHz
+Npp d enb store vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
 
 * output inverter
-Non q store vss vss nmos_lvt l=20n nfin=2 ; 2 fins to drive the next pass gate or select
-Nop q store vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins to drive the next pass gate or select
+Non q store vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07 ; 2 fins to drive the next pass gate or select
+Nop q store vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
 
 * keeper, on while the pass gate is off
-Nkp1 keep_p q vdd vdd pmos_lvt l=20n nfin=1
-Nkp2 store en keep_p vdd pmos_lvt l=20n nfin=1
-Nkn2 store enb keep_n vss nmos_lvt l=20n nfin=1
-Nkn1 keep_n q vss vss nmos_lvt l=20n nfin=1
+Nkp1 keep_p q vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
+Nkp2 store en keep_p vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=1.458e-15 psej=1.22e-07 pdej=1.62e-07
+Nkn2 store enb keep_n vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=1.458e-15 psej=1.22e-07 pdej=1.62e-07
+Nkn1 keep_n q vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
 
 * wire
 Cwstore store vss {0.15f*cap_scale*wire_scale}
@@ -28,24 +28,24 @@ Cwq q vss {0.15f*cap_scale*wire_scale}
 Xeven d_even clkb clk even_b vdd vss tx_mux2_latch
 Xodda d_odd clkb clk odd_b vdd vss tx_mux2_latch
 Xoddb odd_b clk clkb odd vdd vss tx_mux2_latch
-Nobn odd_r odd vss vss nmos_lvt l=20n nfin=2 ; 2 fins to match the even latch output
-Nobp odd_r odd vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins to match the even latch output
+Nobn odd_r odd vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07 ; 2 fins to match the even latch output
+Nobp odd_r odd vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
 
 * select, even while clk is high and odd while clkb is high
-Nep1 even_p even_b vdd vdd pmos_lvt l=20n nfin=5 ; 5 fins so the stacked pull-up matches the pull-down
-Nep2 mid clkb even_p vdd pmos_lvt l=20n nfin=5 ; 5 fins so the stacked pull-up matches the pull-down
-Nen2 mid clk even_n vss nmos_lvt l=20n nfin=4 ; 4 fins to drive the output buffer
-Nen1 even_n even_b vss vss nmos_lvt l=20n nfin=4 ; 4 fins to drive the output buffer
-Nop1 odd_p odd_r vdd vdd pmos_lvt l=20n nfin=5 ; 5 fins so the stacked pull-up matches the pull-down
-Nop2 mid clk odd_p vdd pmos_lvt l=20n nfin=5 ; 5 fins so the stacked pull-up matches the pull-down
-Non2 mid clkb odd_n vss nmos_lvt l=20n nfin=4 ; 4 fins to drive the output buffer
-Non1 odd_n odd_r vss vss nmos_lvt l=20n nfin=4 ; 4 fins to drive the output buffer
+Nep1 even_p even_b vdd vdd pmos_lvt l=20n nfin=5 asej=7.29e-15 adej=4.59e-15 psej=8.1e-07 pdej=6.1e-07 ; 5 fins so the stacked pull-up matches the pull-down
+Nep2 mid clkb even_p vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=7.29e-15 psej=6.1e-07 pdej=8.1e-07
+Nen2 mid clk even_n vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=5.832e-15 psej=4.88e-07 pdej=6.48e-07 ; 4 fins to drive the output buffer
+Nen1 even_n even_b vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=3.672e-15 psej=6.48e-07 pdej=4.88e-07
+Nop1 odd_p odd_r vdd vdd pmos_lvt l=20n nfin=5 asej=7.29e-15 adej=4.59e-15 psej=8.1e-07 pdej=6.1e-07
+Nop2 mid clk odd_p vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=7.29e-15 psej=6.1e-07 pdej=8.1e-07
+Non2 mid clkb odd_n vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=5.832e-15 psej=4.88e-07 pdej=6.48e-07
+Non1 odd_n odd_r vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=3.672e-15 psej=6.48e-07 pdej=4.88e-07
 
 * output buffer
-Nb1n out_b mid vss vss nmos_lvt l=20n nfin=4 ; taper toward the driver load
-Nb1p out_b mid vdd vdd pmos_lvt l=20n nfin=4 ; taper toward the driver load
-Nb2n out out_b vss vss nmos_lvt l=20n nfin=12 ; 24 plus 24 fins of driver gates
-Nb2p out out_b vdd vdd pmos_lvt l=20n nfin=12 ; 24 plus 24 fins of driver gates
+Nb1n out_b mid vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07 ; taper toward the driver load
+Nb1p out_b mid vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Nb2n out out_b vss vss nmos_lvt l=20n nfin=12 asej=1.7496e-14 adej=1.7496e-14 psej=1.944e-06 pdej=1.944e-06 ; 24 plus 24 fins of driver gates
+Nb2p out out_b vdd vdd pmos_lvt l=20n nfin=12 asej=1.7496e-14 adej=1.7496e-14 psej=1.944e-06 pdej=1.944e-06
 
 * wire
 Cwodd_r odd_r vss {0.15f*cap_scale*wire_scale}
