@@ -27,14 +27,14 @@ Xplate2 seg20 seg21 seg22 seg23 seg24 seg25 rx2 vss vss vss plate_pair
 Xamp2 rx2 vss out2 vdd vss rx_amp
 
 * two slicer inputs on each amplifier output, 8+8 fins each, and wire
-Nl0n vss out0 vss vss nmos_lvt l=20n nfin=16
-Nl0p vdd out0 vdd vdd pmos_lvt l=20n nfin=16
+Nl0n vss out0 vss vss nmos_lvt l=20n nfin=16 asej=2.3328e-14 adej=2.3328e-14 psej=2.592e-06 pdej=2.592e-06
+Nl0p vdd out0 vdd vdd pmos_lvt l=20n nfin=16 asej=2.3328e-14 adej=2.3328e-14 psej=2.592e-06 pdej=2.592e-06
 Cl0 out0 vss {1f*cap_scale*wire_scale}
-Nl1n vss out1 vss vss nmos_lvt l=20n nfin=16
-Nl1p vdd out1 vdd vdd pmos_lvt l=20n nfin=16
+Nl1n vss out1 vss vss nmos_lvt l=20n nfin=16 asej=2.3328e-14 adej=2.3328e-14 psej=2.592e-06 pdej=2.592e-06
+Nl1p vdd out1 vdd vdd pmos_lvt l=20n nfin=16 asej=2.3328e-14 adej=2.3328e-14 psej=2.592e-06 pdej=2.592e-06
 Cl1 out1 vss {1f*cap_scale*wire_scale}
-Nl2n vss out2 vss vss nmos_lvt l=20n nfin=16
-Nl2p vdd out2 vdd vdd pmos_lvt l=20n nfin=16
+Nl2n vss out2 vss vss nmos_lvt l=20n nfin=16 asej=2.3328e-14 adej=2.3328e-14 psej=2.592e-06 pdej=2.592e-06
+Nl2p vdd out2 vdd vdd pmos_lvt l=20n nfin=16 asej=2.3328e-14 adej=2.3328e-14 psej=2.592e-06 pdej=2.592e-06
 Cl2 out2 vss {1f*cap_scale*wire_scale}
 
 .tran 0.5p 250p

@@ -20,8 +20,8 @@ rck ck clk 200
 vdata data 0 {0.5*vdd}
 rdata data inp 200
 xslc inp ref clk q qb vdd 0 slicer
-Nlp ql q vdd vdd pmos_lvt l=20n nfin=4
-Nln ql q 0 0 nmos_lvt l=20n nfin=4
+Nlp ql q vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Nln ql q 0 0 nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
 
 .control
 set num_threads=1

@@ -11,10 +11,10 @@ Vin in vss 0.35
 Xamp in settle out vdd vss rx_amp
 
 * two slicer inputs, complementary 8+8 fins each, and wire
-Nloadn1 vss out vss vss nmos_lvt l=20n nfin=8
-Nloadp1 vdd out vdd vdd pmos_lvt l=20n nfin=8
-Nloadn2 vss out vss vss nmos_lvt l=20n nfin=8
-Nloadp2 vdd out vdd vdd pmos_lvt l=20n nfin=8
+Nloadn1 vss out vss vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nloadp1 vdd out vdd vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nloadn2 vss out vss vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nloadp2 vdd out vdd vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
 Cwire out vss {1f*cap_scale*wire_scale}
 
 .control

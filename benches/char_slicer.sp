@@ -27,11 +27,11 @@ rckh ck clkh 200
 xhigh inph innh clkh qh qbh vdd 0 slicer
 
 * deser4 data input on each q
-Nlpl dsl ql vdd vdd pmos_lvt l=20n nfin=4
-Nlnl dsl ql 0 0 nmos_lvt l=20n nfin=4
+Nlpl dsl ql vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Nlnl dsl ql 0 0 nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
 Cwll ql 0 {0.15f*cap_scale*wire_scale}
-Nlph dsh qh vdd vdd pmos_lvt l=20n nfin=4
-Nlnh dsh qh 0 0 nmos_lvt l=20n nfin=4
+Nlph dsh qh vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Nlnh dsh qh 0 0 nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
 Cwlh qh 0 {0.15f*cap_scale*wire_scale}
 
 .tran 0.25p 560p

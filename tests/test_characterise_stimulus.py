@@ -1,0 +1,60 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import stimulus  # noqa: E402
+
+
+def finish(tmp_path, text, status=0):
+    (tmp_path / "deck.log").write_text(text)
+    return stimulus.finish(tmp_path, ("deck", subprocess.Popen(["sh", "-c", f"exit {status}"])))
+
+
+def test_figures_from_a_clean_log(tmp_path):
+    text = "Circuit: deck\nNote: Dynamic gmin stepping completed\nmax_step_ps = 2.4591\nrange_ps = 117.55\n"
+    assert finish(tmp_path, text) == {"max_step_ps": 2.4591, "range_ps": 117.55}
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"clk_in\"",
+    "tran simulation(s) aborted",
+    "Error: no such vector v(tx_clk1g6)",
+    "Warning : IC on non-existent node - xclock.fwd_rx, ignored",
+])
+def test_failure_lines(tmp_path, line):
+    with pytest.raises(stimulus.DeckError, match="deck"):
+        finish(tmp_path, f"Circuit: deck\n{line}\nrange_ps = 117.55\n")
+
+
+def test_warnings_pass(tmp_path):
+    assert finish(tmp_path, "Warning: singular matrix:  check node xtx.keep_p\n") == {}
+
+
+def test_exit_status(tmp_path):
+    with pytest.raises(stimulus.DeckError, match="exited 1"):
+        finish(tmp_path, "range_ps = 117.55\n", status=1)
+
+
+def test_garbled_figure_is_not_taken(tmp_path):
+    assert finish(tmp_path, "range_ps = nan\nmax_step_ps = 2.4x\n") == {}
+
+
+def test_data_change_follows_the_word_clock():
+    assert stimulus.data_change(1) == pytest.approx(stimulus.CLOCK_START + stimulus.DATA_LAG)
+    assert stimulus.data_change(3) - stimulus.data_change(1) == pytest.approx(2 * stimulus.WORD_PERIOD)
+
+
+def test_start_states_name_every_divider_and_the_plate():
+    text = stimulus.start_states("xclock", 0.492076)
+    assert text.startswith(".ic ")
+    assert "v(xclock.xtx_div3g2.state)={vdd}" in text and "v(xclock.xrx_div800.state)=0" in text
+    assert "v(xclock.fwd_rx)=0.492076" in text
+
+
+def test_bit_wave_edges_on_the_boundaries():
+    text = stimulus.bit_wave([0, 1, 1, 0], 100e-12, 78.125e-12)
+    assert text == "pwl(0.000p 0 170.625p 0 185.625p {vdd} 326.875p {vdd} 341.875p 0)"
