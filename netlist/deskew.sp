@@ -1,217 +1,187 @@
 * deskew
 .subckt deskew in c0 c1 c2 c3 c4 c5 out vdd vss
 
-* binary code buffers
-Nc0bp c0_b c0 vdd vdd pmos_lvt l=20n nfin=1
-Nc0bn c0_b c0 vss vss nmos_lvt l=20n nfin=1
-Nc0tp c0_t c0_b vdd vdd pmos_lvt l=20n nfin=1
-Nc0tn c0_t c0_b vss vss nmos_lvt l=20n nfin=1
-Nc1bp c1_b c1 vdd vdd pmos_lvt l=20n nfin=1
-Nc1bn c1_b c1 vss vss nmos_lvt l=20n nfin=1
-Nc1tp c1_t c1_b vdd vdd pmos_lvt l=20n nfin=1
-Nc1tn c1_t c1_b vss vss nmos_lvt l=20n nfin=1
-Nc2bp c2_b c2 vdd vdd pmos_lvt l=20n nfin=1
-Nc2bn c2_b c2 vss vss nmos_lvt l=20n nfin=1
-Nc2tp c2_t c2_b vdd vdd pmos_lvt l=20n nfin=1
-Nc2tn c2_t c2_b vss vss nmos_lvt l=20n nfin=1
+* code complements
+Nc0bp c0_b c0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nc0bn c0_b c0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nc1bp c1_b c1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07 ; fins follow the switches they drive
+Nc1bn c1_b c1 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
+Nc2bp c2_b c2 vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Nc2bn c2_b c2 vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
 
 * thermometer decode, unit k on for c5..c3 >= k
 * unit1 = c5 | c4 | c3
-Nu1p1 unit1_mid1 c5 vdd vdd pmos_lvt l=20n nfin=1
-Nu1p2 unit1_mid2 c4 unit1_mid1 vdd pmos_lvt l=20n nfin=1
-Nu1p3 unit1_b c3 unit1_mid2 vdd pmos_lvt l=20n nfin=1
-Nu1n1 unit1_b c5 vss vss nmos_lvt l=20n nfin=1
-Nu1n2 unit1_b c4 vss vss nmos_lvt l=20n nfin=1
-Nu1n3 unit1_b c3 vss vss nmos_lvt l=20n nfin=1
+Nunit1p1 unit1_p1 c5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
+Nunit1p2 unit1_p2 c4 unit1_p1 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nunit1p3 unit1_b c3 unit1_p2 vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=1.458e-15 psej=1.22e-07 pdej=1.62e-07
+Nunit1n1 unit1_b c5 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit1n2 unit1_b c4 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit1n3 unit1_b c3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 * unit2 = c5 | c4
-Nu2p1 unit2_mid c5 vdd vdd pmos_lvt l=20n nfin=1
-Nu2p2 unit2_b c4 unit2_mid vdd pmos_lvt l=20n nfin=1
-Nu2n1 unit2_b c5 vss vss nmos_lvt l=20n nfin=1
-Nu2n2 unit2_b c4 vss vss nmos_lvt l=20n nfin=1
+Nunit2p1 unit2_p c5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
+Nunit2p2 unit2_b c4 unit2_p vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=1.458e-15 psej=1.22e-07 pdej=1.62e-07
+Nunit2n1 unit2_b c5 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit2n2 unit2_b c4 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 * unit3 = c5 | c4 & c3
-Nu3p1 unit3_mid c5 vdd vdd pmos_lvt l=20n nfin=1
-Nu3p2 unit3_b c4 unit3_mid vdd pmos_lvt l=20n nfin=1
-Nu3p3 unit3_b c3 unit3_mid vdd pmos_lvt l=20n nfin=1
-Nu3n1 unit3_b c5 vss vss nmos_lvt l=20n nfin=1
-Nu3n2 unit3_b c4 unit3_low vss nmos_lvt l=20n nfin=1
-Nu3n3 unit3_low c3 vss vss nmos_lvt l=20n nfin=1
+Nunit3p1 unit3_p c5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit3p2 unit3_b c4 unit3_p vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit3p3 unit3_b c3 unit3_p vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit3n1 unit3_b c5 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit3n2 unit3_b c4 unit3_n vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=1.458e-15 psej=1.22e-07 pdej=1.62e-07
+Nunit3n3 unit3_n c3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
 * unit4 = c5
-Nu4p unit4_b c5 vdd vdd pmos_lvt l=20n nfin=1
-Nu4n unit4_b c5 vss vss nmos_lvt l=20n nfin=1
+Nunit4p unit4_b c5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit4n unit4_b c5 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 * unit5 = c5 & (c4 | c3)
-Nu5p1 unit5_b c5 vdd vdd pmos_lvt l=20n nfin=1
-Nu5p2 unit5_b c4 unit5_mid vdd pmos_lvt l=20n nfin=1
-Nu5p3 unit5_mid c3 vdd vdd pmos_lvt l=20n nfin=1
-Nu5n1 unit5_b c5 unit5_low vss nmos_lvt l=20n nfin=1
-Nu5n2 unit5_low c4 vss vss nmos_lvt l=20n nfin=1
-Nu5n3 unit5_low c3 vss vss nmos_lvt l=20n nfin=1
+Nunit5p1 unit5_b c5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit5p2 unit5_b c4 unit5_p vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=1.458e-15 psej=1.22e-07 pdej=1.62e-07
+Nunit5p3 unit5_p c3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
+Nunit5n1 unit5_b c5 unit5_n vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit5n2 unit5_n c4 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit5n3 unit5_n c3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 * unit6 = c5 & c4
-Nu6p1 unit6_b c5 vdd vdd pmos_lvt l=20n nfin=1
-Nu6p2 unit6_b c4 vdd vdd pmos_lvt l=20n nfin=1
-Nu6n1 unit6_b c5 unit6_low vss nmos_lvt l=20n nfin=1
-Nu6n2 unit6_low c4 vss vss nmos_lvt l=20n nfin=1
+Nunit6p1 unit6_b c5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit6p2 unit6_b c4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit6n1 unit6_b c5 unit6_n vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=1.458e-15 psej=1.22e-07 pdej=1.62e-07
+Nunit6n2 unit6_n c4 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
 * unit7 = c5 & c4 & c3
-Nu7p1 unit7_b c5 vdd vdd pmos_lvt l=20n nfin=1
-Nu7p2 unit7_b c4 vdd vdd pmos_lvt l=20n nfin=1
-Nu7p3 unit7_b c3 vdd vdd pmos_lvt l=20n nfin=1
-Nu7n1 unit7_b c5 unit7_low1 vss nmos_lvt l=20n nfin=1
-Nu7n2 unit7_low1 c4 unit7_low2 vss nmos_lvt l=20n nfin=1
-Nu7n3 unit7_low2 c3 vss vss nmos_lvt l=20n nfin=1
-* true outputs
-Nu1tp unit1 unit1_b vdd vdd pmos_lvt l=20n nfin=1
-Nu1tn unit1 unit1_b vss vss nmos_lvt l=20n nfin=1
-Nu2tp unit2 unit2_b vdd vdd pmos_lvt l=20n nfin=1
-Nu2tn unit2 unit2_b vss vss nmos_lvt l=20n nfin=1
-Nu3tp unit3 unit3_b vdd vdd pmos_lvt l=20n nfin=1
-Nu3tn unit3 unit3_b vss vss nmos_lvt l=20n nfin=1
-Nu4tp unit4 unit4_b vdd vdd pmos_lvt l=20n nfin=1
-Nu4tn unit4 unit4_b vss vss nmos_lvt l=20n nfin=1
-Nu5tp unit5 unit5_b vdd vdd pmos_lvt l=20n nfin=1
-Nu5tn unit5 unit5_b vss vss nmos_lvt l=20n nfin=1
-Nu6tp unit6 unit6_b vdd vdd pmos_lvt l=20n nfin=1
-Nu6tn unit6 unit6_b vss vss nmos_lvt l=20n nfin=1
-Nu7tp unit7 unit7_b vdd vdd pmos_lvt l=20n nfin=1
-Nu7tn unit7 unit7_b vss vss nmos_lvt l=20n nfin=1
+Nunit7p1 unit7_b c5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit7p2 unit7_b c4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit7p3 unit7_b c3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit7n1 unit7_b c5 unit7_n1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=1.458e-15 psej=1.22e-07 pdej=1.62e-07
+Nunit7n2 unit7_n1 c4 unit7_n2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nunit7n3 unit7_n2 c3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
+* true outputs, unit4 is c5 itself
+Nunit1tp unit1 unit1_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit1tn unit1 unit1_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit2tp unit2 unit2_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit2tn unit2 unit2_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit3tp unit3 unit3_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit3tn unit3 unit3_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit5tp unit5 unit5_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit5tn unit5 unit5_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit6tp unit6 unit6_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit6tn unit6 unit6_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit7tp unit7 unit7_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nunit7tn unit7 unit7_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 
 * delay line
-Nline1p line1 in vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline1n line1 in vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline2p line2 line1 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline2n line2 line1 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline3p line3 line2 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline3n line3 line2 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline4p line4 line3 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline4n line4 line3 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline5p line5 line4 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline5n line5 line4 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline6p line6 line5 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline6n line6 line5 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline7p line7 line6 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline7n line7 line6 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline8p line8 line7 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline8n line8 line7 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline9p line9 line8 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline9n line9 line8 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline10p line10 line9 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline10n line10 line9 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline11p line11 line10 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline11n line11 line10 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline12p line12 line11 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline12n line12 line11 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline13p line13 line12 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline13n line13 line12 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline14p line14 line13 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline14n line14 line13 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline15p line15 line14 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline15n line15 line14 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline16p line16 line15 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
-Nline16n line16 line15 vss vss nmos_lvt l=20n nfin=3 ; 3 fins for 1.4 ps a step at ff
+Nline1p line1 in vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=4.86e-07 pdej=4.86e-07 ; 3 fins, the load each bit puts on the spine
+Nline1n line1 in vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=4.86e-07 pdej=4.86e-07
+Nline2p line2 line1 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07 ; 6 fins; with 3 the loaded taps fell short of the rails at ss_hot and dropped pulses
+Nline2n line2 line1 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline3p line3 line2 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline3n line3 line2 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline4p line4 line3 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline4n line4 line3 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline5p line5 line4 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline5n line5 line4 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline6p line6 line5 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline6n line6 line5 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline7p line7 line6 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline7n line7 line6 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline8p line8 line7 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline8n line8 line7 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline9p line9 line8 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline9n line9 line8 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline10p line10 line9 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline10n line10 line9 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline11p line11 line10 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline11n line11 line10 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline12p line12 line11 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline12n line12 line11 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline13p line13 line12 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline13n line13 line12 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline14p line14 line13 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline14n line14 line13 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline15p line15 line14 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline15n line15 line14 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline16p line16 line15 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline16n line16 line15 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline17p line17 line16 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nline17n line17 line16 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
 
-* output buffer
-Nout1p drive line16 vdd vdd pmos_lvt l=20n nfin=2 ; taper to the output stage
-Nout1n drive line16 vss vss nmos_lvt l=20n nfin=2 ; taper to the output stage
-Nout2p out drive vdd vdd pmos_lvt l=20n nfin=6 ; 20 fins of slicer and deser4 clock
-Nout2n out drive vss vss nmos_lvt l=20n nfin=6 ; 20 fins of slicer and deser4 clock
+* output driver
+Noutp out line17 vdd vdd pmos_lvt l=20n nfin=12 asej=1.7496e-14 adej=1.7496e-14 psej=1.944e-06 pdej=1.944e-06 ; 12 fins into some 60 fins of slicer and deser4 clock gate
+Noutn out line17 vss vss nmos_lvt l=20n nfin=12 asej=1.7496e-14 adej=1.7496e-14 psej=1.944e-06 pdej=1.944e-06
 
-* thermometer loads, 8 lsb a unit over two taps of opposite edge
-* unit1 follows the sharp edge on in and weighs less per fin, so it is one fin larger
-Nload1asn line1 unit1 load1a vss nmos_lvt l=20n nfin=5 ; switch for 4 lsb, one fin up
-Nload1asp line1 unit1_b load1a vdd pmos_lvt l=20n nfin=5 ; switch for 4 lsb, one fin up
-Nload1agn vss load1a vss vss nmos_lvt l=20n nfin=9 ; 4 lsb of gate, one fin up
-Nload1agp vdd load1a vdd vdd pmos_lvt l=20n nfin=9 ; 4 lsb of gate, one fin up
-Nload1bsn line2 unit1 load1b vss nmos_lvt l=20n nfin=5 ; switch for 4 lsb, one fin up
-Nload1bsp line2 unit1_b load1b vdd pmos_lvt l=20n nfin=5 ; switch for 4 lsb, one fin up
-Nload1bgn vss load1b vss vss nmos_lvt l=20n nfin=9 ; 4 lsb of gate, one fin up
-Nload1bgp vdd load1b vdd vdd pmos_lvt l=20n nfin=9 ; 4 lsb of gate, one fin up
-Nload2asn line3 unit2 load2a vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload2asp line3 unit2_b load2a vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload2agn vss load2a vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload2agp vdd load2a vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload2bsn line4 unit2 load2b vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload2bsp line4 unit2_b load2b vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload2bgn vss load2b vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload2bgp vdd load2b vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload3asn line5 unit3 load3a vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload3asp line5 unit3_b load3a vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload3agn vss load3a vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload3agp vdd load3a vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload3bsn line6 unit3 load3b vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload3bsp line6 unit3_b load3b vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload3bgn vss load3b vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload3bgp vdd load3b vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload4asn line7 unit4 load4a vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload4asp line7 unit4_b load4a vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload4agn vss load4a vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload4agp vdd load4a vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload4bsn line8 unit4 load4b vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload4bsp line8 unit4_b load4b vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload4bgn vss load4b vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload4bgp vdd load4b vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload5asn line9 unit5 load5a vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload5asp line9 unit5_b load5a vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload5agn vss load5a vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload5agp vdd load5a vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload5bsn line10 unit5 load5b vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload5bsp line10 unit5_b load5b vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload5bgn vss load5b vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload5bgp vdd load5b vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload6asn line11 unit6 load6a vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload6asp line11 unit6_b load6a vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload6agn vss load6a vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload6agp vdd load6a vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload6bsn line12 unit6 load6b vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload6bsp line12 unit6_b load6b vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload6bgn vss load6b vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload6bgp vdd load6b vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload7asn line13 unit7 load7a vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload7asp line13 unit7_b load7a vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload7agn vss load7a vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload7agp vdd load7a vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload7bsn line14 unit7 load7b vss nmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload7bsp line14 unit7_b load7b vdd pmos_lvt l=20n nfin=4 ; switch for 4 lsb
-Nload7bgn vss load7b vss vss nmos_lvt l=20n nfin=8 ; 4 lsb of gate
-Nload7bgp vdd load7b vdd vdd pmos_lvt l=20n nfin=8 ; 4 lsb of gate
+* binary loads, a switch and an nmos gate each
+* c2 and c1 sit half on line2 and half on line3, whose edges run opposite, so they delay both clock
+* edges alike; on one tap they moved the duty cycle, and the line's memory at ss turned that into delay
+Nc2asn line2 c2 c2a_load vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Nc2asp line2 c2_b c2a_load vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Nc2ag vss c2a_load vss vss nmos_lvt l=20n nfin=12 asej=1.7496e-14 adej=1.7496e-14 psej=1.944e-06 pdej=1.944e-06 ; 2 lsb
+Nc2bsn line3 c2 c2b_load vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Nc2bsp line3 c2_b c2b_load vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Nc2bg vss c2b_load vss vss nmos_lvt l=20n nfin=12 asej=1.7496e-14 adej=1.7496e-14 psej=1.944e-06 pdej=1.944e-06
+Nc1asn line2 c1 c1a_load vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
+Nc1asp line2 c1_b c1a_load vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
+Nc1ag vss c1a_load vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07 ; 1 lsb
+Nc1bsn line3 c1 c1b_load vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
+Nc1bsp line3 c1_b c1b_load vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
+Nc1bg vss c1b_load vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
+Nc0sn line2 c0 c0_load vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
+Nc0sp line2 c0_b c0_load vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
+Nc0g vss c0_load vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07 ; 1 lsb
 
-* binary loads on line15 and line16
-* a lightly loaded tap takes less delay per fin, so these are trimmed above the unit ratio
-Nloadc2asn line15 c2_t loadc2a vss nmos_lvt l=20n nfin=2 ; switch for 2 lsb
-Nloadc2asp line15 c2_b loadc2a vdd pmos_lvt l=20n nfin=2 ; switch for 2 lsb
-Nloadc2agn vss loadc2a vss vss nmos_lvt l=20n nfin=5 ; 2 lsb of gate
-Nloadc2agp vdd loadc2a vdd vdd pmos_lvt l=20n nfin=5 ; 2 lsb of gate
-Nloadc2bsn line16 c2_t loadc2b vss nmos_lvt l=20n nfin=2 ; switch for 2 lsb
-Nloadc2bsp line16 c2_b loadc2b vdd pmos_lvt l=20n nfin=2 ; switch for 2 lsb
-Nloadc2bgn vss loadc2b vss vss nmos_lvt l=20n nfin=5 ; 2 lsb of gate
-Nloadc2bgp vdd loadc2b vdd vdd pmos_lvt l=20n nfin=5 ; 2 lsb of gate
-Nloadc1asn line15 c1_t loadc1a vss nmos_lvt l=20n nfin=1
-Nloadc1asp line15 c1_b loadc1a vdd pmos_lvt l=20n nfin=1
-Nloadc1agn vss loadc1a vss vss nmos_lvt l=20n nfin=3 ; 1 lsb of gate
-Nloadc1agp vdd loadc1a vdd vdd pmos_lvt l=20n nfin=3 ; 1 lsb of gate
-Nloadc1bsn line16 c1_t loadc1b vss nmos_lvt l=20n nfin=1
-Nloadc1bsp line16 c1_b loadc1b vdd pmos_lvt l=20n nfin=1
-Nloadc1bgn vss loadc1b vss vss nmos_lvt l=20n nfin=3 ; 1 lsb of gate
-Nloadc1bgp vdd loadc1b vdd vdd pmos_lvt l=20n nfin=3 ; 1 lsb of gate
-Nloadc0sn line15 c0_t loadc0 vss nmos_lvt l=20n nfin=1
-Nloadc0sp line15 c0_b loadc0 vdd pmos_lvt l=20n nfin=1
-Nloadc0gn vss loadc0 vss vss nmos_lvt l=20n nfin=3 ; 1 lsb of gate
-Nloadc0gp vdd loadc0 vdd vdd pmos_lvt l=20n nfin=3 ; 1 lsb of gate
+* unit loads, 8 lsb a unit over two taps of opposite edge
+Nunit1asn line4 unit1 unit1a_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit1asp line4 unit1_b unit1a_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit1ag vss unit1a_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06 ; 4 lsb at 1.5 ps an lsb at ff_cold
+Nunit1bsn line5 unit1 unit1b_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit1bsp line5 unit1_b unit1b_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit1bg vss unit1b_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit2asn line6 unit2 unit2a_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit2asp line6 unit2_b unit2a_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit2ag vss unit2a_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit2bsn line7 unit2 unit2b_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit2bsp line7 unit2_b unit2b_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit2bg vss unit2b_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit3asn line8 unit3 unit3a_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit3asp line8 unit3_b unit3a_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit3ag vss unit3a_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit3bsn line9 unit3 unit3b_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit3bsp line9 unit3_b unit3b_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit3bg vss unit3b_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit4asn line10 c5 unit4a_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit4asp line10 unit4_b unit4a_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit4ag vss unit4a_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit4bsn line11 c5 unit4b_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit4bsp line11 unit4_b unit4b_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit4bg vss unit4b_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit5asn line12 unit5 unit5a_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit5asp line12 unit5_b unit5a_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit5ag vss unit5a_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit5bsn line13 unit5 unit5b_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit5bsp line13 unit5_b unit5b_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit5bg vss unit5b_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit6asn line14 unit6 unit6a_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit6asp line14 unit6_b unit6a_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit6ag vss unit6a_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit6bsn line15 unit6 unit6b_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit6bsp line15 unit6_b unit6b_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit6bg vss unit6b_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit7asn line16 unit7 unit7a_load vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit7asp line16 unit7_b unit7a_load vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
+Nunit7ag vss unit7a_load vss vss nmos_lvt l=20n nfin=23 asej=3.3534e-14 adej=3.3534e-14 psej=3.726e-06 pdej=3.726e-06
+Nunit7bsn line17 unit7 unit7b_load vss nmos_lvt l=20n nfin=9 asej=1.3122e-14 adej=1.3122e-14 psej=1.458e-06 pdej=1.458e-06
+Nunit7bsp line17 unit7_b unit7b_load vdd pmos_lvt l=20n nfin=9 asej=1.3122e-14 adej=1.3122e-14 psej=1.458e-06 pdej=1.458e-06
+Nunit7bg vss unit7b_load vss vss nmos_lvt l=20n nfin=27 asej=3.9366e-14 adej=3.9366e-14 psej=4.374e-06 pdej=4.374e-06 ; line17 also drives the output stage, so the same delay takes more gate
 
-* wire
+* wire, on each load growing with its cells so the weights hold at every corner
 Cwc0_b c0_b vss {0.15f*cap_scale*wire_scale}
-Cwc0_t c0_t vss {0.15f*cap_scale*wire_scale}
 Cwc1_b c1_b vss {0.15f*cap_scale*wire_scale}
-Cwc1_t c1_t vss {0.15f*cap_scale*wire_scale}
 Cwc2_b c2_b vss {0.15f*cap_scale*wire_scale}
-Cwc2_t c2_t vss {0.15f*cap_scale*wire_scale}
-Cwunit1_mid1 unit1_mid1 vss {0.15f*cap_scale*wire_scale}
-Cwunit1_mid2 unit1_mid2 vss {0.15f*cap_scale*wire_scale}
-Cwunit2_mid unit2_mid vss {0.15f*cap_scale*wire_scale}
-Cwunit3_mid unit3_mid vss {0.15f*cap_scale*wire_scale}
-Cwunit3_low unit3_low vss {0.15f*cap_scale*wire_scale}
-Cwunit5_mid unit5_mid vss {0.15f*cap_scale*wire_scale}
-Cwunit5_low unit5_low vss {0.15f*cap_scale*wire_scale}
-Cwunit6_low unit6_low vss {0.15f*cap_scale*wire_scale}
-Cwunit7_low1 unit7_low1 vss {0.15f*cap_scale*wire_scale}
-Cwunit7_low2 unit7_low2 vss {0.15f*cap_scale*wire_scale}
+Cwunit1_p1 unit1_p1 vss {0.15f*cap_scale*wire_scale}
+Cwunit1_p2 unit1_p2 vss {0.15f*cap_scale*wire_scale}
+Cwunit2_p unit2_p vss {0.15f*cap_scale*wire_scale}
+Cwunit3_p unit3_p vss {0.15f*cap_scale*wire_scale}
+Cwunit3_n unit3_n vss {0.15f*cap_scale*wire_scale}
+Cwunit5_p unit5_p vss {0.15f*cap_scale*wire_scale}
+Cwunit5_n unit5_n vss {0.15f*cap_scale*wire_scale}
+Cwunit6_n unit6_n vss {0.15f*cap_scale*wire_scale}
+Cwunit7_n1 unit7_n1 vss {0.15f*cap_scale*wire_scale}
+Cwunit7_n2 unit7_n2 vss {0.15f*cap_scale*wire_scale}
 Cwunit1_b unit1_b vss {0.15f*cap_scale*wire_scale}
 Cwunit1 unit1 vss {0.15f*cap_scale*wire_scale}
 Cwunit2_b unit2_b vss {0.15f*cap_scale*wire_scale}
@@ -219,7 +189,6 @@ Cwunit2 unit2 vss {0.15f*cap_scale*wire_scale}
 Cwunit3_b unit3_b vss {0.15f*cap_scale*wire_scale}
 Cwunit3 unit3 vss {0.15f*cap_scale*wire_scale}
 Cwunit4_b unit4_b vss {0.15f*cap_scale*wire_scale}
-Cwunit4 unit4 vss {0.15f*cap_scale*wire_scale}
 Cwunit5_b unit5_b vss {0.15f*cap_scale*wire_scale}
 Cwunit5 unit5 vss {0.15f*cap_scale*wire_scale}
 Cwunit6_b unit6_b vss {0.15f*cap_scale*wire_scale}
@@ -242,26 +211,25 @@ Cwline13 line13 vss {0.15f*cap_scale*wire_scale}
 Cwline14 line14 vss {0.15f*cap_scale*wire_scale}
 Cwline15 line15 vss {0.15f*cap_scale*wire_scale}
 Cwline16 line16 vss {0.15f*cap_scale*wire_scale}
-Cwdrive drive vss {0.15f*cap_scale*wire_scale}
+Cwline17 line17 vss {0.15f*cap_scale*wire_scale}
 Cwout out vss {0.15f*cap_scale*wire_scale}
-* the wire on each load grows with its cells, so the binary weights hold at every corner
-Cwload1a load1a vss {4*0.15f*cap_scale*wire_scale}
-Cwload1b load1b vss {4*0.15f*cap_scale*wire_scale}
-Cwload2a load2a vss {4*0.15f*cap_scale*wire_scale}
-Cwload2b load2b vss {4*0.15f*cap_scale*wire_scale}
-Cwload3a load3a vss {4*0.15f*cap_scale*wire_scale}
-Cwload3b load3b vss {4*0.15f*cap_scale*wire_scale}
-Cwload4a load4a vss {4*0.15f*cap_scale*wire_scale}
-Cwload4b load4b vss {4*0.15f*cap_scale*wire_scale}
-Cwload5a load5a vss {4*0.15f*cap_scale*wire_scale}
-Cwload5b load5b vss {4*0.15f*cap_scale*wire_scale}
-Cwload6a load6a vss {4*0.15f*cap_scale*wire_scale}
-Cwload6b load6b vss {4*0.15f*cap_scale*wire_scale}
-Cwload7a load7a vss {4*0.15f*cap_scale*wire_scale}
-Cwload7b load7b vss {4*0.15f*cap_scale*wire_scale}
-Cwloadc2a loadc2a vss {2*0.15f*cap_scale*wire_scale}
-Cwloadc2b loadc2b vss {2*0.15f*cap_scale*wire_scale}
-Cwloadc1a loadc1a vss {0.15f*cap_scale*wire_scale}
-Cwloadc1b loadc1b vss {0.15f*cap_scale*wire_scale}
-Cwloadc0 loadc0 vss {0.15f*cap_scale*wire_scale}
+Cwc2a_load c2a_load vss {2*0.15f*cap_scale*wire_scale}
+Cwc2b_load c2b_load vss {2*0.15f*cap_scale*wire_scale}
+Cwc1a_load c1a_load vss {0.15f*cap_scale*wire_scale}
+Cwc1b_load c1b_load vss {0.15f*cap_scale*wire_scale}
+Cwc0_load c0_load vss {0.15f*cap_scale*wire_scale}
+Cwunit1a_load unit1a_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit1b_load unit1b_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit2a_load unit2a_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit2b_load unit2b_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit3a_load unit3a_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit3b_load unit3b_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit4a_load unit4a_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit4b_load unit4b_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit5a_load unit5a_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit5b_load unit5b_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit6a_load unit6a_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit6b_load unit6b_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit7a_load unit7a_load vss {4*0.15f*cap_scale*wire_scale}
+Cwunit7b_load unit7b_load vss {4*0.15f*cap_scale*wire_scale}
 .ends
