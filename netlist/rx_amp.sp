@@ -2,9 +2,9 @@
 .subckt rx_amp in settle out vdd vss
 
 * gain network
-R1 in sum {1meg*res_scale}
+R1 in sum {2meg*res_scale} ; with R2 and Rf, sets the plate's time constant: at 1 meg PRBS7 moved the mid level 6.5 mV at ff_hot, at 2 meg 3.6
 C1 in sum {3f*cap_scale} ; 3 fF on the plate, inside its 4 fF input budget
-R2 out sum {1.15meg*res_scale} ; makes up the finite loop gain, closed-loop gain near 1.05
+R2 out sum {2.3meg*res_scale} ; makes up the finite loop gain, closed-loop gain near 1.05
 C2 out sum {2.24f*cap_scale} ; with the inverter's own gate-drain capacitance about 2.6 fF, so the gain at 1 GHz tracks the dc gain
 
 * amplifier
@@ -12,7 +12,7 @@ Nn out sum vss vss nmos_lvt l=20n nfin=16 asej=2.3328e-14 adej=2.3328e-14 psej=2
 Np out sum vdd vdd pmos_lvt l=20n nfin=16 asej=2.3328e-14 adej=2.3328e-14 psej=2.592e-06 pdej=2.592e-06 ; matches the nmos, trip near vdd/2
 
 * plate bias
-Rf out in {1meg*res_scale}
+Rf out in {2meg*res_scale}
 
 * settle switch
 * the gates ramp over about 1 ns, so the switch opens over many bits and the ripple that
