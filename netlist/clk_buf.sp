@@ -6,7 +6,7 @@ Nip mid in vdd vdd pmos_lvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=1.6
 Nin mid in vss vss nmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06
 
 * output stage
-Nop out mid vdd vdd pmos_lvt l=20n nfin=76 asej=1.10808e-13 adej=1.10808e-13 psej=1.2312e-05 pdej=1.2312e-05 ; 14 ps edges into 60 fF of spine at tt
+Nop out mid vdd vdd pmos_lvt l=20n nfin=80 asej=1.1664e-13 adej=1.1664e-13 psej=1.296e-05 pdej=1.296e-05 ; 14 ps edges into 60 fF of spine at tt; 80:64 holds rx_clk and rx_clkb at 49.8 to 50.9 % duty at ss_hot, where 76 left 47.3 %
 Non out mid vss vss nmos_lvt l=20n nfin=64 asej=9.3312e-14 adej=9.3312e-14 psej=1.0368e-05 pdej=1.0368e-05
 
 * wire loads

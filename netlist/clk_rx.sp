@@ -24,9 +24,9 @@ Ntp in gatep tap vdd pmos_lvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=1
 Rs tap vm {3k*res_scale} ; about 0.4 ns settling constant on the plate at tt
 
 * limiting
-Nl1p lim1 amp vdd vdd pmos_lvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=8.1e-07 pdej=8.1e-07 ; 5:4 and 7:6 balance rise and fall
-Nl1n lim1 amp vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
-Nl2p lim2 lim1 vdd vdd pmos_lvt l=20n nfin=7 asej=1.0206e-14 adej=1.0206e-14 psej=1.134e-06 pdej=1.134e-06
+Nl1p lim1 amp vdd vdd pmos_lvt l=20n nfin=8 asej=1.1664e-14 adej=1.1664e-14 psej=1.296e-06 pdej=1.296e-06 ; 8:5 centres the duty of clk and clkb at the far end of the spine
+Nl1n lim1 amp vss vss nmos_lvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=8.1e-07 pdej=8.1e-07
+Nl2p lim2 lim1 vdd vdd pmos_lvt l=20n nfin=7 asej=1.0206e-14 adej=1.0206e-14 psej=1.134e-06 pdej=1.134e-06 ; 7:6 balances rise and fall
 Nl2n lim2 lim1 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
 
 * phase splitter
