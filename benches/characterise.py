@@ -261,8 +261,9 @@ def ref_dac_step_deck():
             + "\n* slicer reference input as the load\n"
             + f"Vdata data 0 {{vdd/2}}\nRdata data inp {stimulus.SOURCE_OHMS}\nVpark park 0 0\n"
             + "Xslicer inp ref park q qb vdd 0 slicer\n")
-    # the slow settling lets the solver take steps up to 200 ps
-    return text, [(f"tran 1p {3 * DAC_HOLD * 1e12:.0f}p 0 200p", "tran", ["v(c6)", "v(ref)"])]
+    # the slow settling lets the solver take long steps; at 200 ps the step collapsed on a code
+    # inverter at ss_hot with the slicer as the load, at 50 and 100 ps it did not
+    return text, [(f"tran 1p {3 * DAC_HOLD * 1e12:.0f}p 0 50p", "tran", ["v(c6)", "v(ref)"])]
 
 
 def ref_dac_step(folder, vdd, table):
@@ -504,6 +505,26 @@ def path_deck(clock_level):
     return text, [(f"tran 1p {PATH_STOP * 1e12:.1f}p", "tran", vectors)]
 
 
+def steady_high(time, values, threshold, count=3, spread=0.5e-12):
+    """Mean of the last count high phases, each a rising crossing to the falling one before the next
+    rising crossing; they must agree within spread."""
+    if not np.all(np.isfinite(np.asarray(values, dtype=float))):
+        raise ValueError("a value is not finite")
+    rises = edges.crossings(time, values, threshold, 1)
+    falls = edges.crossings(time, values, threshold, -1)
+    highs = []
+    for rise, next_rise in zip(rises, list(rises[1:]) + [np.inf]):
+        after = falls[(falls > rise) & (falls < next_rise)]
+        if after.size:
+            highs.append(after[0] - rise)
+    highs = highs[-count:]
+    if len(highs) < count:
+        raise ValueError(f"{len(highs)} complete high phases, fewer than {count}")
+    if np.ptp(highs) > spread:
+        raise ValueError(f"the last {count} high phases spread over {np.ptp(highs):.3e}, not a steady duty cycle")
+    return float(np.mean(highs))
+
+
 def path(folder, vdd, clock_level):
     data = run(folder, "char_path", *path_deck(clock_level), levels=True, options=OPERATING_POINT)["tran"]
     time = data["time"]
@@ -523,17 +544,95 @@ def path(folder, vdd, clock_level):
         "rx_clk_ps": edges.steady_phase(time, data["v(rx_clk)"], vdd / 2, PERIOD) * 1e12,
         "rx_clkb_ps": edges.steady_phase(time, data["v(rx_clkb)"], vdd / 2, PERIOD) * 1e12,
         "rx_strobe_ps": edges.fold(edges.crossings(time, data["v(rx_strobe)"], vdd / 2, 1)[-1], WORD_PERIOD) * 1e12,
+        "rx_clk_high_ps": steady_high(time, data["v(rx_clk)"], vdd / 2) * 1e12,
+        "rx_clkb_high_ps": steady_high(time, data["v(rx_clkb)"], vdd / 2) * 1e12,
     }
 
 
 # deskew
 
-def deskew(folder):
+DESKEW_EDGES = ".param edges_per_code=2\n"
+DESKEW_HIGH = ".param high_phase={period/2}\n"
+DESKEW_TABLE = "wrdata deskew_table.txt "
+DESKEW_CONTROL = ".options klu\n.control\n"
+DESKEW_FRONT_PERIODS = 6
+DESKEW_FRONT_TRIALS = 3
+DESKEW_HIGH_TOLERANCE = 0.2e-12
+
+
+def deskew_body(name, high_phase=None):
+    """benches/deskew.sp without its title line, one edge a code, the source's high phase set (s),
+    writing its table to NAME_table.txt."""
     body = (ROOT / "benches" / "deskew.sp").read_text().split("\n", 1)[1]
+    for line in (DESKEW_EDGES, DESKEW_HIGH, DESKEW_TABLE, DESKEW_CONTROL):
+        if body.count(line) != 1:
+            raise CharacteriseError(f"deskew.sp: not one '{line.strip()}' to replace")
+    # one edge a code read up to 1.7 ps off the bench's two at ss_hot, inside a slicer's margin;
+    # the model warns on a dip
+    body = body.replace(DESKEW_EDGES, ".param edges_per_code=1\n")
+    if high_phase is not None:
+        body = body.replace(DESKEW_HIGH, f".param high_phase={high_phase * 1e12:.4f}p\n")
+    return body.replace(DESKEW_TABLE, f"wrdata {name}_table.txt ")
+
+
+def deskew_front_deck(high_phase=None):
+    circuit = deskew_body("deskew_front", high_phase).split(DESKEW_CONTROL)[0]
+    stop = DESKEW_FRONT_PERIODS * PERIOD
+    return circuit, [(f"tran 1p {stop * 1e12:.1f}p 0 2p", "tran", ["v(clock)", "v(in)"])]
+
+
+def deskew_front(folder, vdd, name, high_phase=None):
+    """Steady high phases (s) of the bench's source and of the line's input behind clk_buf and the spine."""
+    data = run(folder, name, *deskew_front_deck(high_phase), options=OPERATING_POINT)["tran"]
+    return tuple(steady_high(data["time"], data[vector], vdd / 2) for vector in ("v(clock)", "v(in)"))
+
+
+def source_high(folder, vdd, name, target, first):
+    """The bench source's high phase that gives the line's input the target one, by secant steps
+    from first, the (source, input) pair of deskew_front at half a period.
+
+    The spine does not settle at the rails within a phase at ss, so the input's high phase moves
+    by more than the source's: at ss_hot it was the source's at 74 ps and 1.5 ps longer at 82 ps."""
+    points = [first]
+    high = target - (first[1] - first[0])
+    for trial in range(1, DESKEW_FRONT_TRIALS + 1):
+        points.append(deskew_front(folder, vdd, f"{name}_front{trial}", high))
+        (source0, input0), (source1, input1) = points[-2:]
+        if abs(input1 - target) <= DESKEW_HIGH_TOLERANCE:
+            return source1
+        if input1 == input0:
+            break
+        high = source1 + (target - input1) * (source1 - source0) / (input1 - input0)
+    raise CharacteriseError(f"{name}: no source high phase gives the line {target * 1e12:.2f} ps within "
+                            f"{DESKEW_HIGH_TOLERANCE * 1e12:g} ps in {DESKEW_FRONT_TRIALS} trials")
+
+
+def deskew_sweep(folder, name, high_phase):
+    if not EDGE < high_phase < PERIOD - EDGE:
+        raise CharacteriseError(f"{name}: a source high phase of {high_phase * 1e12:.2f} ps leaves no pulse")
+    (folder / f"{name}_table.txt").unlink(missing_ok=True)
     with SLOTS:
-        stimulus.finish(folder, stimulus.start(folder, "deskew", body))
-    delays = parameters.read_deskew_table(folder / "deskew_table.txt")
-    return {f"deskew_ps{code}": float(delay) for code, delay in enumerate(delays)}
+        stimulus.finish(folder, stimulus.start(folder, name, deskew_body(name, high_phase)))
+    return parameters.read_deskew_table(folder / f"{name}_table.txt")
+
+
+def deskew_line(folder, vdd, name, target, first):
+    high = source_high(folder, vdd, name, target, first)
+    stimulus.log(f"{name}: source high phase {high * 1e12:.2f} ps for {target * 1e12:.2f} ps at the line")
+    return deskew_sweep(folder, name, high)
+
+
+def deskew(folder, vdd, clocks, first):
+    """Deskew tables of the even line on rx_clk and of the odd line on rx_clkb, each on its clock's
+    high phase from clocks (path); the line's delay follows its input's high phase."""
+    lines = {"deskew": clocks["rx_clk_high_ps"], "deskew_odd": clocks["rx_clkb_high_ps"]}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(lines)) as pool:
+        tables = {name: pool.submit(deskew_line, folder, vdd, name, high_ps * 1e-12, first)
+                  for name, high_ps in lines.items()}
+        figures = {}
+        for name, table in tables.items():
+            figures |= {f"{name}_ps{code}": float(delay) for code, delay in enumerate(table.result())}
+    return figures
 
 
 # parameter files
@@ -545,14 +644,16 @@ def parameter_file(folder, geometry):
 def characterise(folder, vdd, geometries):
     """Characterise the blocks at the run's corner and write one parameter file per (gap_um, offset_um).
 
-    Returns {geometry: figures}: each the parameter file's set, and clock_plate_v, the level
-    at which the lane's forwarded plate starts (stimulus.start_states)."""
+    Returns {geometry: figures}: each the parameter file's set, rx_clk_high_ps and rx_clkb_high_ps,
+    the high phases the deskew tables were measured on, and clock_plate_v, the level at which the
+    lane's forwarded plate starts (stimulus.start_states)."""
     geometries = list(dict.fromkeys(tuple(float(value) for value in geometry) for geometry in geometries))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=12) as pool:
         clock_level = pool.submit(clock_plate, folder, vdd)
-        shared = {"clock_plate": clock_level,
-                  "path": pool.submit(lambda: path(folder, vdd, clock_level.result())),
-                  "deskew": pool.submit(deskew, folder)}
+        clocks = pool.submit(lambda: path(folder, vdd, clock_level.result()))
+        front = pool.submit(deskew_front, folder, vdd, "deskew_front")
+        shared = {"clock_plate": clock_level, "deskew_front": front, "path": clocks,
+                  "deskew": pool.submit(lambda: deskew(folder, vdd, clocks.result(), front.result()))}
         amp = shared["rx_amp"] = pool.submit(rx_amp, folder, vdd)
         table = shared["ref_dac"] = pool.submit(ref_dac_table, folder, vdd)
         shared["ref_dac_step"] = pool.submit(lambda: ref_dac_step(folder, vdd, table.result()))
@@ -565,12 +666,15 @@ def characterise(folder, vdd, geometries):
         raise CharacteriseError("; ".join(failures))
     common = {"vdd_v": vdd, "ui_ps": UI * 1e12} | parameters.spread()
     for name, future in shared.items():
-        if name != "clock_plate":
+        if name not in ("clock_plate", "deskew_front"):
             common |= future.result()
+    highs = {name: common.pop(name) for name in ("rx_clk_high_ps", "rx_clkb_high_ps")}
     results = {}
     for geometry, future in plates.items():
         figures = common | future.result()
         parameters.write(parameter_file(folder, geometry), figures,
-                         [f"gap {geometry[0]:g} um, offset {geometry[1]:g} um, vdd {vdd:g} V"])
-        results[geometry] = figures | {"clock_plate_v": clock_level.result()}
+                         [f"gap {geometry[0]:g} um, offset {geometry[1]:g} um, vdd {vdd:g} V",
+                          "deskew_ps on a high phase of {rx_clk_high_ps:.2f} ps, deskew_odd_ps on "
+                          "{rx_clkb_high_ps:.2f} ps".format(**highs)])
+        results[geometry] = figures | highs | {"clock_plate_v": clock_level.result()}
     return results

@@ -1,123 +1,254 @@
-deskew code sweep
-.csparam supply = {vdd}
+deskew code sweep, codes 63 down to 0 on a running clock
+.param period=156.25p binary_phase=150p unit_phase=150p unit_slope=44p
+.param high_phase={period/2}
+.param edges_per_code=2
+* a 2 ps maximum step moved every step by at most 0.02 ps and every delay by at most 0.29 ps against
+* 1 ps at ss_hot, in half the cpu
+.param tran_max_step=2p
+.param edges={4+63*edges_per_code+7}
+.csparam half={vdd/2}
+.csparam period={period}
+.csparam edges={edges}
+.csparam edges_per_code={edges_per_code}
+.csparam tran_max_step={tran_max_step}
+.csparam stop_time={edges*period+400p}
 
-* supplies and code
 Vsupply vdd 0 {vdd}
-Vc0 c0 0 0
-Vc1 c1 0 0
-Vc2 c2 0 0
-Vc3 c3 0 0
-Vc4 c4 0 0
-Vc5 c5 0 0
 
-* clock from the spine
-Vclock clock 0 pulse(0 {vdd} 20p 15p 15p 63.125p 156.25p)
-Rclock clock spine_in {200*res_scale}
-Nspine1p spine_mid spine_in vdd vdd pmos_lvt l=20n nfin=2 ; spine pre-driver
-Nspine1n spine_mid spine_in 0 0 nmos_lvt l=20n nfin=2 ; spine pre-driver
-Nspine2p in spine_mid vdd vdd pmos_lvt l=20n nfin=4 ; clk_buf strength
-Nspine2n in spine_mid 0 0 nmos_lvt l=20n nfin=4 ; clk_buf strength
-Cspine_mid spine_mid 0 {0.15f*cap_scale*wire_scale}
-Cspine in 0 {0.5f*cap_scale*wire_scale} ; spine tap
+* 6.4 GHz source into clk_buf and one spine segment, as the lane drives rx_clk
+Vclock clock 0 pulse(0 {vdd} {period-7.5p} 15p 15p {high_phase-15p} {period} {edges})
+Rclock clock clock_in 200
+Xspine clock_in spine vdd 0 clk_buf
+Rspine spine in {128*res_scale}
+Cspine_near spine 0 {32f*cap_scale*wire_scale}
+Cspine_far in 0 {32f*cap_scale*wire_scale}
+
+* three other bits on the far end, as the lane loads rx_clk
+Nother_p other in vdd vdd pmos_lvt l=20n nfin=9 asej=1.3122e-14 adej=1.3122e-14 psej=1.458e-06 pdej=1.458e-06
+Nother_n other in 0 0 nmos_lvt l=20n nfin=9 asej=1.3122e-14 adej=1.3122e-14 psej=1.458e-06 pdej=1.458e-06
+Cwother other 0 {0.15f*cap_scale*wire_scale}
+
+* code, from 63 down, edges_per_code clock edges a code and one more for the first code under
+* each value of c5..c3; at ss the line's delay still follows the edge before by about a fifth of
+* their difference, so the last edge of a code is the one measured. c0..c2 change once an edge
+* has left line2 and line3, and each unit once it has left the unit's taps at ss_hot and before
+* the next edge reaches them. edges_per_code=1 takes about half the run and reads up to 1 ps off
+* at ss_hot, which is enough for the model's table
+Vc0 c0_source 0 pwl(0 {vdd} {4*period+binary_phase-5p} {vdd} {4*period+binary_phase+5p} 0
++ {(4+1*edges_per_code)*period+binary_phase-5p} 0 {(4+1*edges_per_code)*period+binary_phase+5p} {vdd}
++ {(4+2*edges_per_code)*period+binary_phase-5p} {vdd} {(4+2*edges_per_code)*period+binary_phase+5p} 0
++ {(4+3*edges_per_code)*period+binary_phase-5p} 0 {(4+3*edges_per_code)*period+binary_phase+5p} {vdd}
++ {(4+4*edges_per_code)*period+binary_phase-5p} {vdd} {(4+4*edges_per_code)*period+binary_phase+5p} 0
++ {(4+5*edges_per_code)*period+binary_phase-5p} 0 {(4+5*edges_per_code)*period+binary_phase+5p} {vdd}
++ {(4+6*edges_per_code)*period+binary_phase-5p} {vdd} {(4+6*edges_per_code)*period+binary_phase+5p} 0
++ {(4+7*edges_per_code)*period+binary_phase-5p} 0 {(4+7*edges_per_code)*period+binary_phase+5p} {vdd}
++ {(4+8*edges_per_code+1)*period+binary_phase-5p} {vdd} {(4+8*edges_per_code+1)*period+binary_phase+5p} 0
++ {(4+9*edges_per_code+1)*period+binary_phase-5p} 0 {(4+9*edges_per_code+1)*period+binary_phase+5p} {vdd}
++ {(4+10*edges_per_code+1)*period+binary_phase-5p} {vdd} {(4+10*edges_per_code+1)*period+binary_phase+5p} 0
++ {(4+11*edges_per_code+1)*period+binary_phase-5p} 0 {(4+11*edges_per_code+1)*period+binary_phase+5p} {vdd}
++ {(4+12*edges_per_code+1)*period+binary_phase-5p} {vdd} {(4+12*edges_per_code+1)*period+binary_phase+5p} 0
++ {(4+13*edges_per_code+1)*period+binary_phase-5p} 0 {(4+13*edges_per_code+1)*period+binary_phase+5p} {vdd}
++ {(4+14*edges_per_code+1)*period+binary_phase-5p} {vdd} {(4+14*edges_per_code+1)*period+binary_phase+5p} 0
++ {(4+15*edges_per_code+1)*period+binary_phase-5p} 0 {(4+15*edges_per_code+1)*period+binary_phase+5p} {vdd}
++ {(4+16*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+16*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+17*edges_per_code+2)*period+binary_phase-5p} 0 {(4+17*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+18*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+18*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+19*edges_per_code+2)*period+binary_phase-5p} 0 {(4+19*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+20*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+20*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+21*edges_per_code+2)*period+binary_phase-5p} 0 {(4+21*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+22*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+22*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+23*edges_per_code+2)*period+binary_phase-5p} 0 {(4+23*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+24*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+24*edges_per_code+3)*period+binary_phase+5p} 0
++ {(4+25*edges_per_code+3)*period+binary_phase-5p} 0 {(4+25*edges_per_code+3)*period+binary_phase+5p} {vdd}
++ {(4+26*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+26*edges_per_code+3)*period+binary_phase+5p} 0
++ {(4+27*edges_per_code+3)*period+binary_phase-5p} 0 {(4+27*edges_per_code+3)*period+binary_phase+5p} {vdd}
++ {(4+28*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+28*edges_per_code+3)*period+binary_phase+5p} 0
++ {(4+29*edges_per_code+3)*period+binary_phase-5p} 0 {(4+29*edges_per_code+3)*period+binary_phase+5p} {vdd}
++ {(4+30*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+30*edges_per_code+3)*period+binary_phase+5p} 0
++ {(4+31*edges_per_code+3)*period+binary_phase-5p} 0 {(4+31*edges_per_code+3)*period+binary_phase+5p} {vdd}
++ {(4+32*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+32*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+33*edges_per_code+4)*period+binary_phase-5p} 0 {(4+33*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+34*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+34*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+35*edges_per_code+4)*period+binary_phase-5p} 0 {(4+35*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+36*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+36*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+37*edges_per_code+4)*period+binary_phase-5p} 0 {(4+37*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+38*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+38*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+39*edges_per_code+4)*period+binary_phase-5p} 0 {(4+39*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+40*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+40*edges_per_code+5)*period+binary_phase+5p} 0
++ {(4+41*edges_per_code+5)*period+binary_phase-5p} 0 {(4+41*edges_per_code+5)*period+binary_phase+5p} {vdd}
++ {(4+42*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+42*edges_per_code+5)*period+binary_phase+5p} 0
++ {(4+43*edges_per_code+5)*period+binary_phase-5p} 0 {(4+43*edges_per_code+5)*period+binary_phase+5p} {vdd}
++ {(4+44*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+44*edges_per_code+5)*period+binary_phase+5p} 0
++ {(4+45*edges_per_code+5)*period+binary_phase-5p} 0 {(4+45*edges_per_code+5)*period+binary_phase+5p} {vdd}
++ {(4+46*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+46*edges_per_code+5)*period+binary_phase+5p} 0
++ {(4+47*edges_per_code+5)*period+binary_phase-5p} 0 {(4+47*edges_per_code+5)*period+binary_phase+5p} {vdd}
++ {(4+48*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+48*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+49*edges_per_code+6)*period+binary_phase-5p} 0 {(4+49*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+50*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+50*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+51*edges_per_code+6)*period+binary_phase-5p} 0 {(4+51*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+52*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+52*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+53*edges_per_code+6)*period+binary_phase-5p} 0 {(4+53*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+54*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+54*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+55*edges_per_code+6)*period+binary_phase-5p} 0 {(4+55*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+56*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+56*edges_per_code+7)*period+binary_phase+5p} 0
++ {(4+57*edges_per_code+7)*period+binary_phase-5p} 0 {(4+57*edges_per_code+7)*period+binary_phase+5p} {vdd}
++ {(4+58*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+58*edges_per_code+7)*period+binary_phase+5p} 0
++ {(4+59*edges_per_code+7)*period+binary_phase-5p} 0 {(4+59*edges_per_code+7)*period+binary_phase+5p} {vdd}
++ {(4+60*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+60*edges_per_code+7)*period+binary_phase+5p} 0
++ {(4+61*edges_per_code+7)*period+binary_phase-5p} 0 {(4+61*edges_per_code+7)*period+binary_phase+5p} {vdd}
++ {(4+62*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+62*edges_per_code+7)*period+binary_phase+5p} 0)
+Rc0 c0_source c0 200
+Vc1 c1_source 0 pwl(0 {vdd} {(4+1*edges_per_code)*period+binary_phase-5p} {vdd}
++ {(4+1*edges_per_code)*period+binary_phase+5p} 0 {(4+3*edges_per_code)*period+binary_phase-5p} 0
++ {(4+3*edges_per_code)*period+binary_phase+5p} {vdd} {(4+5*edges_per_code)*period+binary_phase-5p} {vdd}
++ {(4+5*edges_per_code)*period+binary_phase+5p} 0 {(4+7*edges_per_code)*period+binary_phase-5p} 0
++ {(4+7*edges_per_code)*period+binary_phase+5p} {vdd} {(4+9*edges_per_code+1)*period+binary_phase-5p} {vdd}
++ {(4+9*edges_per_code+1)*period+binary_phase+5p} 0 {(4+11*edges_per_code+1)*period+binary_phase-5p} 0
++ {(4+11*edges_per_code+1)*period+binary_phase+5p} {vdd}
++ {(4+13*edges_per_code+1)*period+binary_phase-5p} {vdd} {(4+13*edges_per_code+1)*period+binary_phase+5p} 0
++ {(4+15*edges_per_code+1)*period+binary_phase-5p} 0 {(4+15*edges_per_code+1)*period+binary_phase+5p} {vdd}
++ {(4+17*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+17*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+19*edges_per_code+2)*period+binary_phase-5p} 0 {(4+19*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+21*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+21*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+23*edges_per_code+2)*period+binary_phase-5p} 0 {(4+23*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+25*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+25*edges_per_code+3)*period+binary_phase+5p} 0
++ {(4+27*edges_per_code+3)*period+binary_phase-5p} 0 {(4+27*edges_per_code+3)*period+binary_phase+5p} {vdd}
++ {(4+29*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+29*edges_per_code+3)*period+binary_phase+5p} 0
++ {(4+31*edges_per_code+3)*period+binary_phase-5p} 0 {(4+31*edges_per_code+3)*period+binary_phase+5p} {vdd}
++ {(4+33*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+33*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+35*edges_per_code+4)*period+binary_phase-5p} 0 {(4+35*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+37*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+37*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+39*edges_per_code+4)*period+binary_phase-5p} 0 {(4+39*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+41*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+41*edges_per_code+5)*period+binary_phase+5p} 0
++ {(4+43*edges_per_code+5)*period+binary_phase-5p} 0 {(4+43*edges_per_code+5)*period+binary_phase+5p} {vdd}
++ {(4+45*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+45*edges_per_code+5)*period+binary_phase+5p} 0
++ {(4+47*edges_per_code+5)*period+binary_phase-5p} 0 {(4+47*edges_per_code+5)*period+binary_phase+5p} {vdd}
++ {(4+49*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+49*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+51*edges_per_code+6)*period+binary_phase-5p} 0 {(4+51*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+53*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+53*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+55*edges_per_code+6)*period+binary_phase-5p} 0 {(4+55*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+57*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+57*edges_per_code+7)*period+binary_phase+5p} 0
++ {(4+59*edges_per_code+7)*period+binary_phase-5p} 0 {(4+59*edges_per_code+7)*period+binary_phase+5p} {vdd}
++ {(4+61*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+61*edges_per_code+7)*period+binary_phase+5p} 0)
+Rc1 c1_source c1 200
+Vc2 c2_source 0 pwl(0 {vdd} {(4+3*edges_per_code)*period+binary_phase-5p} {vdd}
++ {(4+3*edges_per_code)*period+binary_phase+5p} 0 {(4+7*edges_per_code)*period+binary_phase-5p} 0
++ {(4+7*edges_per_code)*period+binary_phase+5p} {vdd} {(4+11*edges_per_code+1)*period+binary_phase-5p} {vdd}
++ {(4+11*edges_per_code+1)*period+binary_phase+5p} 0 {(4+15*edges_per_code+1)*period+binary_phase-5p} 0
++ {(4+15*edges_per_code+1)*period+binary_phase+5p} {vdd}
++ {(4+19*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+19*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+23*edges_per_code+2)*period+binary_phase-5p} 0 {(4+23*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+27*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+27*edges_per_code+3)*period+binary_phase+5p} 0
++ {(4+31*edges_per_code+3)*period+binary_phase-5p} 0 {(4+31*edges_per_code+3)*period+binary_phase+5p} {vdd}
++ {(4+35*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+35*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+39*edges_per_code+4)*period+binary_phase-5p} 0 {(4+39*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+43*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+43*edges_per_code+5)*period+binary_phase+5p} 0
++ {(4+47*edges_per_code+5)*period+binary_phase-5p} 0 {(4+47*edges_per_code+5)*period+binary_phase+5p} {vdd}
++ {(4+51*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+51*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+55*edges_per_code+6)*period+binary_phase-5p} 0 {(4+55*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+59*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+59*edges_per_code+7)*period+binary_phase+5p} 0)
+Rc2 c2_source c2 200
+Vc3 c3_source 0 pwl(0 {vdd} {(4+7*edges_per_code)*period+unit_phase+7*unit_slope-5p} {vdd}
++ {(4+7*edges_per_code)*period+unit_phase+7*unit_slope+5p} 0
++ {(4+15*edges_per_code+1)*period+unit_phase+6*unit_slope-5p} 0
++ {(4+15*edges_per_code+1)*period+unit_phase+6*unit_slope+5p} {vdd}
++ {(4+23*edges_per_code+2)*period+unit_phase+5*unit_slope-5p} {vdd}
++ {(4+23*edges_per_code+2)*period+unit_phase+5*unit_slope+5p} 0
++ {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope-5p} 0
++ {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope+5p} {vdd}
++ {(4+39*edges_per_code+4)*period+unit_phase+3*unit_slope-5p} {vdd}
++ {(4+39*edges_per_code+4)*period+unit_phase+3*unit_slope+5p} 0
++ {(4+47*edges_per_code+5)*period+unit_phase+2*unit_slope-5p} 0
++ {(4+47*edges_per_code+5)*period+unit_phase+2*unit_slope+5p} {vdd}
++ {(4+55*edges_per_code+6)*period+unit_phase+1*unit_slope-5p} {vdd}
++ {(4+55*edges_per_code+6)*period+unit_phase+1*unit_slope+5p} 0)
+Rc3 c3_source c3 200
+Vc4 c4_source 0 pwl(0 {vdd} {(4+15*edges_per_code+1)*period+unit_phase+6*unit_slope-5p} {vdd}
++ {(4+15*edges_per_code+1)*period+unit_phase+6*unit_slope+5p} 0
++ {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope-5p} 0
++ {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope+5p} {vdd}
++ {(4+47*edges_per_code+5)*period+unit_phase+2*unit_slope-5p} {vdd}
++ {(4+47*edges_per_code+5)*period+unit_phase+2*unit_slope+5p} 0)
+Rc4 c4_source c4 200
+Vc5 c5_source 0 pwl(0 {vdd} {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope-5p} {vdd}
++ {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope+5p} 0)
+Rc5 c5_source c5 200
 
 Xdeskew in c0 c1 c2 c3 c4 c5 out vdd 0 deskew
 
-* slicer and deser4 clock inputs
-Nslicerp slicer_clk out vdd vdd pmos_lvt l=20n nfin=6 ; slicer clock input
-Nslicern slicer_clk out 0 0 nmos_lvt l=20n nfin=6 ; slicer clock input
-Ndeserp deser_clk out vdd vdd pmos_lvt l=20n nfin=4 ; deser4 clock input
-Ndesern deser_clk out 0 0 nmos_lvt l=20n nfin=4 ; deser4 clock input
-Cwire out 0 {1f*cap_scale*wire_scale} ; route to both
-Cslicer slicer_clk 0 {0.5f*cap_scale*wire_scale}
-Cdeser deser_clk 0 {0.5f*cap_scale*wire_scale}
+* the slicer and the deser4 that the line clocks in the lane, the slicer deciding a steady 50 mV;
+* the deser4's clock inverter and the two frame stage devices that clk gates, as they sit with
+* strobe_out low, stand in for its 154 devices, which would nearly double the run; at ss_hot
+* they give the cell's delays within 0.01 ps
+Vinp inp_source 0 {vdd/2+50m}
+Rinp inp_source inp 200
+Vinn inn_source 0 {vdd/2}
+Rinn inn_source inn 200
+Xslicer inp inn out decision decision_b vdd 0 slicer
+Cwdecision decision 0 {0.15f*cap_scale*wire_scale}
+Ndeser_clock_n deser_ckb out 0 0 nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=4.86e-07 pdej=4.86e-07
+Ndeser_clock_p deser_ckb out vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=4.86e-07 pdej=4.86e-07
+Ndeser_frame_clock deser_frame out 0 vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Ndeser_keep_clock deser_frame out 0 0 nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cwdeser_ckb deser_ckb 0 {0.15f*cap_scale*wire_scale}
+Cwdeser_frame deser_frame 0 {0.15f*cap_scale*wire_scale}
 
+.options klu
 .control
-set curplot = new
-set sweep = $curplot
-let codes = vector(64)
-let rise = vector(64)
-let fall = vector(64)
-let failures = 0
-let duty = 0
-setscale codes
-let half = supply / 2
-set threshold = $&half
+let threshold = half
+set threshold = $&threshold
+save in out
+tran 1p $&stop_time 0 $&tran_max_step
+rusage totalcputime
 
-* one short transient a code, measured on the second edge
-let code = 0
-dowhile code < 64
-  alter vc0 dc = supply * (floor(code / 1) - 2 * floor(code / 2))
-  alter vc1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
-  alter vc2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
-  alter vc3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
-  alter vc4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
-  alter vc5 dc = supply * floor(code / 32)
-  tran 1p 0.65n
-  set run = $curplot
-
-* a failed meas leaves its zero in place, which is counted below
-  let delay_rise = 0
-  let delay_fall = 0
-  let out_rise = 0
-  let out_fall = 0
-  let out_next = 0
-  meas tran delay_rise trig v(in) val=$threshold rise=2 targ v(out) val=$threshold rise=2
-  meas tran delay_fall trig v(in) val=$threshold fall=2 targ v(out) val=$threshold fall=2
-  meas tran out_rise when v(out)=$threshold rise=2
-  meas tran out_fall when v(out)=$threshold fall=2
-  meas tran out_next when v(out)=$threshold rise=3
-
-  setplot $sweep
-  let codes[code] = code
-  let delay_rise = {$run}.delay_rise
-  let delay_fall = {$run}.delay_fall
-  let out_rise = {$run}.out_rise
-  let out_fall = {$run}.out_fall
-  let out_next = {$run}.out_next
-  let rise[code] = delay_rise * 1e12
-  let fall[code] = delay_fall * 1e12
-  if (delay_rise <= 0) | (delay_fall <= 0)
-    let failures = failures + 1
-  end
-  if code = 63
-    if (out_rise > 0) & (out_fall > out_rise) & (out_next > out_fall)
-      let duty = 100 * (out_fall - out_rise) / (out_next - out_rise)
-    else
-      let failures = failures + 1
-    end
-  end
-  destroy $run
-  let code = code + 1
+* output edges pair with the input's by count; a lost or extra one shows in their spacing,
+* or as an edge after the last
+let t_out = vector(edges)
+let k = 0
+dowhile k < edges
+  let n = k + 1
+  let at = 0
+  meas tran at when v(out)=$threshold rise=$&n
+  let t_out[k] = at
+  let k = k + 1
 end
+let final = 0
+meas tran final when v(out)=$threshold rise=last
+let spacing = (t_out[1, edges - 1] - t_out[0, edges - 2]) / period
 
-* figures over both edges
-if failures = 0
-  let step_rise = rise[1,63] - rise[0,62]
-  let step_fall = fall[1,63] - fall[0,62]
-  let max_step = vecmax(step_rise)
-  let max_fall = vecmax(step_fall)
-  if max_fall > max_step
-    let max_step = max_fall
+if (vecmin(spacing) > 0.5) & (vecmax(spacing) < 1.5) & (final = t_out[edges - 1])
+  let measured = vector(64)
+  let j = 0
+  dowhile j < 64
+    let measured[j] = 4 + edges_per_code * j + floor(j / 8)
+    let j = j + 1
   end
-  let min_step = vecmin(step_rise)
-  let min_fall = vecmin(step_fall)
-  if min_fall < min_step
-    let min_step = min_fall
+  let delay_ps = vector(64)
+  let j = 0
+  dowhile j < 64
+    let n = measured[j]
+    let delay = 0
+    meas tran delay trig v(in) val=$threshold rise=$&n targ v(out) val=$threshold rise=$&n
+    let delay_ps[63 - j] = delay * 1e12
+    let j = j + 1
   end
-  let range = rise[63] - rise[0]
-  let range_fall = fall[63] - fall[0]
-  if range_fall < range
-    let range = range_fall
-  end
-  let delay_code0 = rise[0]
+  set sweep = $curplot
+  set curplot = new
+  let code = vector(64)
+  let delay = {$sweep}.delay_ps
+  setscale code
+  let step = delay[1, 63] - delay[0, 62]
+  let max_step = vecmax(step)
+  let min_step = vecmin(step)
+  let range = delay[63] - delay[0]
+  let delay_code0 = delay[0]
   echo "max_step_ps = $&max_step"
   echo "min_step_ps = $&min_step"
   echo "range_ps = $&range"
   echo "delay_code0_ps = $&delay_code0"
-  echo "duty_pct_code63 = $&duty"
-  wrdata deskew_table.txt rise
+  wrdata deskew_table.txt delay
 else
-  echo "deskew sweep: $&failures codes with a failed measurement, no figures"
+  echo "deskew sweep: the output's edges do not pair with the input's, no figures"
 end
 .endc
 .end

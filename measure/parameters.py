@@ -20,6 +20,7 @@ NAMES = (
     + [f"dac_v{code}" for code in range(128)]
     + ["dac_settle_ps", "dac_tau_ps"]
     + [f"deskew_ps{code}" for code in range(64)]
+    + [f"deskew_odd_ps{code}" for code in range(64)]
     + ["tx_clk_ps", "tx_b0_ps", "rx_clk_ps", "rx_clkb_ps", "rx_strobe_ps"]
     + ["deser4_setup_rise_ps", "deser4_setup_fall_ps"]
     + [f"bit{bit}_skew_{side}_ps" for bit in range(1, BITS) for side in ("even", "odd")]

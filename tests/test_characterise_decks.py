@@ -18,6 +18,7 @@ DECKS = {
     "deser4": lambda: characterise.deser4_deck(1, 20e-12, 250e-12)[0],
     "clock_plate": lambda: characterise.clock_plate_deck()[0],
     "path": lambda: characterise.path_deck(0.492)[0],
+    "deskew_front": lambda: characterise.deskew_front_deck(70e-12)[0],
 }
 
 

@@ -17,8 +17,8 @@ def complete():
 def test_names_are_the_parameter_file_set():
     names = parameters.NAMES
     assert len(names) == len(set(names))
-    assert len(names) == 2 + 6 + 4 + 130 + 3 + 4 + 128 + 2 + 64 + 5 + 2 + 30 + 30 + 1
-    for name in ("amp_in_v64", "amp_out_v0", "dac_v127", "deskew_ps63", "bit15_skew_odd_ps",
+    assert len(names) == 2 + 6 + 4 + 130 + 3 + 4 + 128 + 2 + 64 + 64 + 5 + 2 + 30 + 30 + 1
+    for name in ("amp_in_v64", "amp_out_v0", "dac_v127", "deskew_ps63", "deskew_odd_ps0", "bit15_skew_odd_ps",
                  "bit1_offset_even_mv", "spread_seed", "plate_k_neighbour", "rx_strobe_ps"):
         assert name in names
     assert "bit0_skew_even_ps" not in names and "dac_v128" not in names
