@@ -1,21 +1,59 @@
 SIGNOFF_CONFIG := signoff/domcap.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff lane clean
+RTL_PACKAGE := rtl/domcap_pkg.sv
+RTL_SOURCES := $(RTL_PACKAGE) $(filter-out $(RTL_PACKAGE),$(sort $(wildcard rtl/*.sv)))
+MODEL_PACKAGE := model/model_pkg.sv
+MODEL_BENCHES := model/replay_tb.sv model/model_check_tb.sv
+MODEL_SOURCES := $(MODEL_PACKAGE) $(filter-out $(MODEL_PACKAGE) $(MODEL_BENCHES),$(sort $(wildcard model/*.sv)))
+VERILATOR := verilator --binary --timing --assert --no-sched-zero-delay --timescale 1ps/1fs -O2 -j 1 -Wall -CFLAGS -O2
 
-test: unit signoff
+.PHONY: test unit model model-check signoff lane crossed clean
 
-unit:
+test: unit model-check signoff
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+model: build/model/replay build/model/train build/model/check
+
+# the model's own checks of its blocks against known answers
+model-check: build/model/check
+	build/model/check +params=tests/cases/model_params_example.txt
+
+build/model/check: $(MODEL_SOURCES) model/model_check_tb.sv
+	$(VERILATOR) --top-module model_check_tb --Mdir build/model/check.d -o check $^
+	cp build/model/check.d/check $@
+
+build/model/replay: $(MODEL_SOURCES) model/replay_tb.sv
+	@mkdir -p build/model
+	$(VERILATOR) --top-module replay_tb --Mdir build/model/replay.d -o replay $^
+	cp build/model/replay.d/replay $@
+
+build/model/train: $(RTL_SOURCES) $(MODEL_SOURCES) tb/train_tb.sv
+	@mkdir -p build/model
+	$(VERILATOR) --top-module train_tb --Mdir build/model/train.d -o train $^
+	cp build/model/train.d/train $@
+
+signoff: $(PYTHON) model
 	@status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
 	echo "pending rows (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-lane:
+lane: $(PYTHON) model
 	signoff sim $(SIGNOFF_CONFIG) lane --corner tt
 	$(PYTHON) benches/plot_eye.py build/signoff/domcap.sim.lane/spec/lane/tt doc/eye_tt.png
+
+# the crossed corners the specification's ranges allow, outside CI
+crossed: $(PYTHON)
+	$(PYTHON) benches/crossed.py
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 import os
-import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,115 +10,56 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import codes, energy, eye, prbs, wave  # noqa: E402
+import characterise  # noqa: E402
+import stimulus  # noqa: E402
+from measure import codes, energy, eye, margins, prbs, wave  # noqa: E402
+from stimulus import EDGE, UI, WORD_PERIOD, log, source  # noqa: E402
 
-UI = 78.125e-12
-PERIOD = 2 * UI
-WORD_PERIOD = 8 * UI
-PREAMBLE_BITS = 64
+TRAIN = ROOT / "build" / "model" / "train"
+REPLAY = ROOT / "build" / "model" / "replay"
+
+# stream as seen at the rx_amp output, 1 a low segment; word 0 is the transmitter's idle state
+IDLE_WORDS = 1
+WAKE_BITS = 40
 SETTLE_BITS = 32
+LEVEL_BITS = [1, 1, 1, 1, 0, 0, 0, 0]
 PRBS_BITS = 127
-PRE_RUN_PRBS_BITS = 24
-PRE_RUN_PREAMBLE_BITS = 40
-# bits simulated after the stream ends: the pre-run needs the slicer input only,
-# the lane the deserialiser outputs too
-PRE_RUN_FLUSH_BITS = 16
-FLUSH_BITS = 36
-SHARED_OVER = 16
-EDGE = 15e-12
-SOURCE_OHMS = 200
-SAMPLE_AFTER_STROBE = 600e-12
+FLUSH_BITS = 24
 NEIGHBOUR_PHASES = (42, 85)
-# lag of the strobe's rising edge after the even clock's rising edge at which deser4
-# retimes on the rising edge; outside it, strobe_sel takes the falling edge
-STROBE_RISING_WINDOW = (46.5e-12, 124.6e-12)
+# the neighbour source's edge leads the bit's crossing at the amp by the plate and amp delay
+NEIGHBOUR_LEAD = 12e-12
+SHARED_OVER = 16
+SAMPLE_AFTER_STROBE = 600e-12
 
-CHARACTERISATION = {
-    "char_rx_amp": ("rx_amp_gain", "rx_amp_linearity_pct", "rx_amp_trip_v", "rx_amp_supply_ua"),
-    "char_plate": ("plate_swing_pos0_mv", "plate_swing_pos1_mv", "plate_swing_pos2_mv"),
+CHECKS = {
+    "char_rx_amp": ("rx_amp_gain", "rx_amp_linearity_pct"),
     "char_slicer": ("slicer_resolve_low_ps", "slicer_resolve_high_ps"),
-    "char_ref_dac": ("ref_dac_low_v", "ref_dac_high_v", "ref_dac_max_step_mv", "ref_dac_min_step_mv"),
-    "deskew": ("max_step_ps", "min_step_ps", "range_ps", "delay_code0_ps"),
 }
-LEVELS = ("tx_slice", "rx_slice", "clk_group", "lane")
-FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|no convergence|fatal", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+PROBES = ("v(xlane.xrx.amp)", "v(xlane.rx)", "v(xlane.xrx.clk_even)", "v(xlane.xrx.clk_odd)",
+          "v(rx_strobe)", "v(xlane.xrx.vref_even)", "v(xlane.xrx.vref_odd)",
+          "v(qe0)", "v(qe1)", "v(qe2)", "v(qe3)", "v(qo0)", "v(qo1)", "v(qo2)", "v(qo3)",
+          "i(vtx)", "i(vrx)", "i(vctx)", "i(vcrx)")
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"lane: {', '.join(missing)} not set")
-    osdi = Path(os.environ["PDK_ROOT"]) / "asap7/models/osdi/bsimcmg.osdi"
-    if not osdi.is_file():
-        sys.exit(f"lane: {osdi} not found")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-        f"osdi {osdi}\n")
-    return folder, float(os.environ["SIGNOFF_VDD"])
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def log(text):
-    print(text, file=sys.stderr, flush=True)
+def serial_stream():
+    wake = [0, 1] * (WAKE_BITS // 2)
+    pattern = wake + LEVEL_BITS + prbs.prbs7(PRBS_BITS + FLUSH_BITS)
+    return [1] * (8 * IDLE_WORDS) + pattern
 
 
-def start(folder, name, body, levels=False):
-    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    if levels:
-        includes += [str(ROOT / "netlist" / f"{level}.sp") for level in LEVELS]
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{name}\n" + "".join(f".include {path}\n" for path in includes) + body)
-    with open(folder / f"{name}.log", "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    return name, process
+def first_compared():
+    return 8 * IDLE_WORDS + WAKE_BITS + len(LEVEL_BITS)
 
 
-def finish(folder, job):
-    name, process = job
-    status = process.wait()
-    text = (folder / f"{name}.log").read_text()
-    if status != 0:
-        raise RuntimeError(f"{name}: ngspice exited {status}, see {name}.log")
-    figures = {}
-    for line in text.splitlines():
-        if FAILURE.search(line) and "warning" not in line.lower():
-            raise RuntimeError(f"{name}: {line.strip()}")
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
-def start_bench(folder, bench):
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    return start(folder, bench, text.split("\n", 1)[1])
-
-
-def finish_bench(folder, job):
-    result = finish(folder, job)
-    names = CHARACTERISATION[job[0]]
-    missing = [name for name in names if name not in result]
-    if missing:
-        raise RuntimeError(f"{job[0]}: no figure {', '.join(missing)}")
-    return {name: result[name] for name in names}
-
-
-def deskew_table(folder):
-    table = np.loadtxt(folder / "deskew_table.txt")
-    if table.shape != (64, 2) or not np.array_equal(table[:, 0], np.arange(64)):
-        raise RuntimeError("deskew_table.txt does not hold 64 codes")
-    return table[:, 1] * 1e-12
-
-
-def serial_stream(prbs_bits, preamble_bits=PREAMBLE_BITS, tail=16):
-    # the level pattern starts half a run in, so settle ends in the middle of a run,
-    # where the plate passes through its balanced mean
-    level = ([1] * 8 + [0] * 8) * (preamble_bits // 16 + 1)
-    level = level[4:4 + preamble_bits]
-    return level + prbs.prbs7(prbs_bits + tail)
+def crossing(params, index):
+    """Time at which stream bit `index` crosses the amp's trip point (tx_b0 is word 1's bit 0)."""
+    return (params["tx_b0_ps"] * 1e-12 + (index // 8 - 1) * WORD_PERIOD + (index % 8) * UI)
 
 
 def neighbour(stream, phase):
@@ -126,150 +67,159 @@ def neighbour(stream, phase):
     return [pattern[(index + phase) % PRBS_BITS] for index in range(len(stream))]
 
 
-def pwl(times_values):
-    points = " ".join(f"{t * 1e12:.3f}p {v}" for t, v in times_values)
-    return f"pwl({points})"
-
-
-def bit_wave(bits, t_start, bit_time, high="{vdd}"):
-    """PWL of NRZ bits with EDGE-long ramps centred on each boundary."""
-    points = [(0.0, high if bits[0] else 0)]
-    for index in range(1, len(bits)):
-        if bits[index] == bits[index - 1]:
-            continue
-        boundary = t_start + index * bit_time
-        points.append((boundary - EDGE / 2, high if bits[index - 1] else 0))
-        points.append((boundary + EDGE / 2, high if bits[index] else 0))
-    return pwl(points)
-
-
-def source(name, node, wave_text, ohms=SOURCE_OHMS):
-    return f"V{name} {name}_src 0 {wave_text}\nR{name} {name}_src {node} {ohms}\n"
-
-
-def level(value):
-    return "{vdd}" if value else "0"
-
-
-def code_sources(prefix, code, width):
-    return "".join(f"V{prefix}{bit} {prefix}{bit} 0 {level((code >> bit) & 1)}\n" for bit in range(width))
-
-
-# transmit timing from the clock source: first 50% crossing of clk_in, and
-# the change of the data for word w at CLOCK_START + (4 w - 1) periods + DATA_LAG
-CLOCK_START = 107.5e-12
-DATA_LAG = 55e-12
-DIVIDERS = ("xtx_div3g2", "xtx_div1g6", "xrx_div3g2", "xrx_div1g6", "xrx_div800")
-
-# gate fins that one bit puts on each shared clock net, both polarities; the
-# other 15 bits hang on these nets as inverters on vdd_dummy
-PIN_FINS = {"tx_clk": 16, "tx_clkb": 16, "tx_clk3g2": 8, "tx_clk1g6": 8,
-            "rx_clk": 6, "rx_clkb": 6, "rx_strobe": 2}
-NEAR_BITS = 12
-PROBES = ("v(xlane.xrx.amp)", "v(xlane.rx)", "v(xlane.xrx.clk_even)", "v(xlane.xrx.clk_odd)",
-          "v(rx_strobe)", "v(xlane.xrx.vref_even)", "v(xlane.xrx.vref_odd)",
-          "v(qe0)", "v(qe1)", "v(qe2)", "v(qe3)", "v(qo0)", "v(qo1)", "v(qo2)", "v(qo3)",
-          "i(vtx)", "i(vrx)", "i(vctx)", "i(vcrx)")
-
-
-def dummy(name, node, bits):
-    fins = max(1, round(PIN_FINS[name.split(":")[0]] * bits / 2))
-    tag = name.replace(":", "_")
-    return (f"Ndum_{tag}_n dum_{tag} {node} 0 0 nmos_lvt l=20n nfin={fins}\n"
-            f"Ndum_{tag}_p dum_{tag} {node} vdd_dummy vdd_dummy pmos_lvt l=20n nfin={fins}\n")
-
-
-def lane_deck(stream, settings, stop, data_file):
-    words = (len(stream) + 7) // 8
-    padded = stream + [0] * (8 * words - len(stream))
-    text = ["* supplies, split for the energy figure"]
-    for name in ("tx", "rx", "ctx", "crx", "dummy"):
-        text.append(f"V{name} vdd_{name} 0 {{vdd}}")
-
-    text.append("\n* forwarded-rate clock source, complementary")
-    start = CLOCK_START - EDGE / 2
-    text.append(f"Vclk clk_src 0 pulse(0 {{vdd}} {start * 1e12:.3f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-                f"{(UI - EDGE) * 1e12:.3f}p {PERIOD * 1e12:.3f}p)")
-    text.append(f"Vclkb clkb_src 0 pulse({{vdd}} 0 {start * 1e12:.3f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-                f"{(UI - EDGE) * 1e12:.3f}p {PERIOD * 1e12:.3f}p)")
-    text.append(f"Rclk clk_src clk_in {SOURCE_OHMS}\nRclkb clkb_src clkb_in {SOURCE_OHMS}")
-
-    text.append("\n* transmit data, one word of 8 serial bits every 1.6 GHz cycle")
-    first_change = CLOCK_START - PERIOD + DATA_LAG
-    for side, offset in (("de", 0), ("do", 1)):
-        for pin in range(4):
-            bits = [padded[8 * word + 2 * pin + offset] for word in range(words)]
-            text.append(source(f"{side}{pin}", f"{side}{pin}", bit_wave(bits, first_change, 4 * PERIOD)).rstrip())
-
-    text.append("\n* neighbour plates, full swing PRBS7 at their own phases")
-    launch = CLOCK_START + settings["launch_s"]
+def neighbour_sources(params, stream):
+    text = ""
+    start = crossing(params, 0) - NEIGHBOUR_LEAD
     for name, phase in zip(("agg_a", "agg_b"), NEIGHBOUR_PHASES):
-        text.append(source(name, name, bit_wave(neighbour(stream, phase), launch, UI)).rstrip())
-        text.append(f"Cseg_{name} {name} 0 {{40f*cap_scale}}")
+        text += source(name, name, stimulus.bit_wave(neighbour(stream, phase), start, UI))
+        text += f"Cseg_{name} {name} 0 {{40f*cap_scale}}\n"
+    return text
 
-    text.append("\n* settle for the first preamble bits at the plate")
-    settle_end = launch + SETTLE_BITS * UI
-    text.append(source("settle", "settle", pwl([(0, "{vdd}"), (settle_end, "{vdd}"), (settle_end + EDGE, 0)])).rstrip())
 
-    text.append("\n* steering and codes, static")
-    for segment in range(6):
-        on = settings["position"] <= segment < settings["position"] + 4
-        text.append(f"Ven{segment} en{segment} 0 {level(on)}")
-    text.append(code_sources("ve", settings["vref_even"], 7).rstrip())
-    text.append(code_sources("vo", settings["vref_odd"], 7).rstrip())
-    text.append(code_sources("ke", settings["deskew_even"], 6).rstrip())
-    text.append(code_sources("ko", settings["deskew_odd"], 6).rstrip())
-    text.append(f"Vstrobe_sel strobe_sel 0 {level(settings['strobe_sel'])}")
+def settle_release(params):
+    """At the bit boundary after the settle bits; the front end releases half a UI later."""
+    return crossing(params, 8 * IDLE_WORDS + SETTLE_BITS)
 
-    text.append("\n* the lane")
-    text.append("Xlane de0 de1 de2 de3 do0 do1 do2 do3 clk_in clkb_in settle en0 en1 en2 en3 en4 en5 agg_a agg_b\n"
-                "+ strobe_sel ve0 ve1 ve2 ve3 ve4 ve5 ve6 vo0 vo1 vo2 vo3 vo4 vo5 vo6\n"
-                "+ ke0 ke1 ke2 ke3 ke4 ke5 ko0 ko1 ko2 ko3 ko4 ko5\n"
-                "+ qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3\n"
-                "+ tx_clk tx_clkb tx_clk3g2 tx_clk1g6 rx_clk rx_clkb rx_strobe rx_clk_near rx_clkb_near rx_strobe_near rx_clk800\n"
-                "+ vdd_tx vdd_rx vdd_ctx vdd_crx 0 lane")
 
-    text.append("\n* receive logic inputs")
-    for output in ("qe0", "qe1", "qe2", "qe3", "qo0", "qo1", "qo2", "qo3", "rx_clk800"):
-        text.append(f"Nlogic_{output}_n logic_{output} {output} 0 0 nmos_lvt l=20n nfin=2")
-        text.append(f"Nlogic_{output}_p logic_{output} {output} vdd_dummy vdd_dummy pmos_lvt l=20n nfin=2")
+def lane_deck(params, settings, stream, clock_plate, stop):
+    text = "* supplies, split for the energy figure\n"
+    text += "".join(f"V{name} vdd_{name} 0 {{vdd}}\n" for name in ("tx", "rx", "ctx", "crx", "dummy"))
+    text += "\n* forwarded-rate clock and transmit data\n" + stimulus.clock_sources() + stimulus.data_sources(stream)
+    text += "\n* neighbour plates, full swing PRBS7 at their own phases\n" + neighbour_sources(params, stream)
 
-    text.append("\n* the other 15 bits on the shared clock nets")
-    for name in ("tx_clk", "tx_clkb", "tx_clk3g2", "tx_clk1g6"):
-        text.append(dummy(name, name, 15).rstrip())
+    wake = crossing(params, 8 * IDLE_WORDS) - UI
+    text += "\n* idle with every segment low, then the trained steering position\n"
+    for segment, enabled in enumerate(codes.enables(settings["steer"])):
+        if enabled:
+            text += source(f"en{segment}", f"en{segment}", stimulus.pwl([(0, 0), (wake - EDGE, 0), (wake, "{vdd}")]))
+        else:
+            text += f"Ven{segment} en{segment} 0 0\n"
+    release = settle_release(params)
+    text += "\n* settle for the first wake bits\n"
+    text += source("settle", "settle", stimulus.pwl([(0, "{vdd}"), (release - EDGE / 2, "{vdd}"), (release + EDGE / 2, 0)]))
+
+    text += "\n* trained codes\n"
+    text += stimulus.code_sources("ve", settings["vref_even"], 7) + stimulus.code_sources("vo", settings["vref_odd"], 7)
+    text += stimulus.code_sources("ke", settings["deskew_even"], 6) + stimulus.code_sources("ko", settings["deskew_odd"], 6)
+    text += f"Vstrobe_sel strobe_sel 0 {stimulus.level(settings['strobe_sel'])}\n"
+
+    text += ("\n* the lane\n"
+             "Xlane de0 de1 de2 de3 do0 do1 do2 do3 clk_in clkb_in settle en0 en1 en2 en3 en4 en5 agg_a agg_b\n"
+             "+ strobe_sel ve0 ve1 ve2 ve3 ve4 ve5 ve6 vo0 vo1 vo2 vo3 vo4 vo5 vo6\n"
+             "+ ke0 ke1 ke2 ke3 ke4 ke5 ko0 ko1 ko2 ko3 ko4 ko5\n"
+             "+ qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3\n"
+             "+ tx_clk tx_clkb tx_clk3g2 tx_clk1g6 rx_clk rx_clkb rx_strobe rx_clk_near rx_clkb_near rx_strobe_near rx_clk800\n"
+             "+ vdd_tx vdd_rx vdd_ctx vdd_crx 0 lane\n")
+    text += "\n* receive logic inputs\n"
+    text += "".join(stimulus.inverter(f"logic_{name}", name, 2, "vdd_dummy")
+                    for name in ("qe0", "qe1", "qe2", "qe3", "qo0", "qo1", "qo2", "qo3", "rx_clk800"))
+    text += "\n* the other 15 bits on the shared clock nets\n"
+    text += "".join(stimulus.dummy(name, name, 15) for name in ("tx_clk", "tx_clkb", "tx_clk3g2", "tx_clk1g6"))
     for name in ("rx_clk", "rx_clkb", "rx_strobe"):
-        text.append(dummy(f"{name}:near", f"{name}_near", NEAR_BITS).rstrip())
-        text.append(dummy(f"{name}:far", name, 15 - NEAR_BITS).rstrip())
+        text += stimulus.dummy(f"{name}:near", f"{name}_near", stimulus.NEAR_BITS)
+        text += stimulus.dummy(f"{name}:far", name, 15 - stimulus.NEAR_BITS)
 
-    text.append("\n* divider phases")
-    text.append(".ic " + " ".join(f"v(xlane.xclock.{divider}.state)=0" for divider in DIVIDERS))
-    text.append(".options klu")
-    text.append(".save " + " ".join(PROBES))
-    text.append(f"\n.tran 1p {stop * 1e12:.1f}p")
-    text.append(".control\nrun\n"
-                f"wrdata {data_file} {' '.join(PROBES)}\n"
-                ".endc\n.end\n")
-    return "\n".join(text)
+    text += "\n* start states\n" + stimulus.start_states("xlane.xclock", clock_plate) + latch_states()
+    text += ".options klu\n.save " + " ".join(PROBES) + "\n"
+    # a 2 ps maximum step moved the amp by at most 1.8 mV and the clock edges by 0.6 ps against 1 ps
+    # over the first 5 ns at tt, for 36 % less cpu
+    text += f".tran 1p {stop * 1e12:.1f}p 0 2p\n"
+    text += ".control\nrun\nwrdata lane.txt " + " ".join(PROBES) + "\n.endc\n.end\n"
+    return text
 
 
-def start_lane(folder, name, stream, settings, flush_bits):
-    stop = CLOCK_START + (len(stream) + flush_bits) * UI
-    return start(folder, name, lane_deck(stream, settings, stop, f"{name}.txt"), levels=True)
+def latch_states():
+    """Storage nodes of every latch pinned, so the operating point is unique."""
+    rx = "xlane.xrx"
+    pins = []
+    for q, qb in (("de", "deb"), ("do", "dob")):
+        pins += [f"v({rx}.{q})=0", f"v({rx}.{qb})={{vdd}}"]
+    # deser4 with its strobe and data low: every stage holds 0
+    for deser, strobe_out in (("xdeser_even", "strobe_odd"), ("xdeser_odd", "strobe_spare")):
+        cell = f"{rx}.{deser}"
+        pins += [f"v({rx}.{strobe_out})=0", f"v({cell}.frame_b)={{vdd}}", f"v({cell}.xframe_late.x)={{vdd}}",
+                 f"v({cell}.frame_late_b)={{vdd}}", f"v({cell}.frame_late)=0"]
+        for true, false in (("rise", "rise_b"), ("fall", "fall_b")):
+            pins += [f"v({cell}.{true})=0", f"v({cell}.{false})={{vdd}}"]
+        for stage in range(4):
+            for latch in ("master", "shift"):
+                pins += [f"v({cell}.x{latch}{stage}.x)=0", f"v({cell}.{latch}{stage})=0",
+                         f"v({cell}.{latch}{stage}_b)={{vdd}}"]
+            pins += [f"v({cell}.xout{stage}.x)=0", f"v({cell}.xout{stage}.qb)={{vdd}}"]
+    # the transmit latches hold what the idle word of ones leaves in them
+    tx = "xlane.xtx"
+    for mux in ("xmux_even", "xmux_odd"):
+        for latch, inverse, stored in (("x0", "d0_b", 1), ("x2a", "d2_b", 1), ("x2b", "d2_r", 0), ("x1", "d1_b", 1),
+                                       ("x3a", "d3_b", 1), ("x3b", "d3_r", 0), ("xeven", "even_b", 1),
+                                       ("xodda", "odd_b", 1), ("xoddb", "odd_r", 0)):
+            pins += [f"v({tx}.{mux}.{latch}.store)={stimulus.level(stored)}",
+                     f"v({tx}.{mux}.{inverse})={stimulus.level(not stored)}"]
+    for latch, inverse, stored in (("xeven", "even_b", 1), ("xodda", "odd_b", 1), ("xoddb", "odd", 0)):
+        pins += [f"v({tx}.xmux2.{latch}.store)={stimulus.level(stored)}",
+                 f"v({tx}.xmux2.{inverse})={stimulus.level(not stored)}"]
+    return "".join(f".ic {pin}\n" for pin in pins)
 
 
-def finish_lane(folder, job):
-    finish(folder, job)
-    names = [probe.replace("xlane.", "").replace("xrx.", "") for probe in PROBES]
-    data = wave.read_wrdata(folder / f"{job[0]}.txt", names)
-    return {probe: data[short] for probe, short in zip(PROBES, names)} | {"time": data["time"]}
+def front_end_deck(params, stream, steer):
+    """Driver, plate and amplifier alone from the other idle state, released mid-bit."""
+    text = "Vdd vdd 0 {vdd}\n"
+    start = crossing(params, 0) - NEIGHBOUR_LEAD
+    idle_high = [0] * (8 * IDLE_WORDS) + stream[8 * IDLE_WORDS:]
+    text += "\n* serial data through a driver stage like tx_mux2's output buffer\n"
+    text += source("data", "data", stimulus.bit_wave(idle_high, start, UI))
+    text += stimulus.inverter("buffer", "data", 4) + stimulus.inverter("serial", "buffer", 12)
+    text += "".join(f"Ven{segment} en{segment} 0 {stimulus.level(enabled)}\n"
+                    for segment, enabled in enumerate(codes.enables(steer)))
+    text += ("Xdriver serial en0 en1 en2 en3 en4 en5 seg0 seg1 seg2 seg3 seg4 seg5 vdd 0 tx_driver\n"
+             "Xplate seg0 seg1 seg2 seg3 seg4 seg5 rx agg_a agg_b 0 plate_pair\n")
+    text += neighbour_sources(params, stream)
+    release = settle_release(params) + UI / 2
+    text += source("settle", "settle", stimulus.pwl([(0, "{vdd}"), (release - EDGE / 2, "{vdd}"), (release + EDGE / 2, 0)]))
+    text += "Xamp rx settle amp vdd 0 rx_amp\n" + characterise.parked_slicers("amp")
+    stop = crossing(params, len(stream) - FLUSH_BITS) + 2 * UI
+    text += f".options klu\n.save v(rx) v(amp)\n.tran 1p {stop * 1e12:.1f}p\n"
+    text += ".control\nrun\nwrdata front_end.txt v(rx) v(amp)\n.endc\n.end\n"
+    return text
 
 
-def slicer_input_eye(run, stream, first, count, earliest, latest):
-    time, amp = run["time"], run["v(xlane.xrx.amp)"]
-    bits = stream[first:first + count]
-    base = CLOCK_START + first * UI
-    t_first = eye.bit_start(time, amp, UI, bits, base + earliest, base + latest)
-    return t_first, eye.fold(time, amp, UI, t_first, bits)
+def train(folder, params_file):
+    """Cold training and warm wake of 16 bits on the model; the codes of every bit."""
+    if not TRAIN.is_file():
+        raise RuntimeError(f"{TRAIN} is not built (make model)")
+    out = folder / "train"
+    out.mkdir(exist_ok=True)
+    result = subprocess.run([str(TRAIN), f"+params={params_file}", f"+out={out}", "+train_only"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "train.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"train exited {result.returncode}, see train.log")
+    return codes.read_codes(out / "codes.txt")
+
+
+def replay(folder, params_file, settings, stream, params):
+    """bit 0 on the model with the transistor lane's codes and streams; its slicer input."""
+    if not REPLAY.is_file():
+        raise RuntimeError(f"{REPLAY} is not built (make model)")
+    model_stream = stream[8 * IDLE_WORDS:]
+    lines = [f"{name} {settings[name]}" for name in ("steer", "vref_even", "vref_odd", "deskew_even",
+                                                     "deskew_odd", "strobe_sel")]
+    lines.append(f"settle_release_ps {settle_release(params) * 1e12:.3f}")
+    lines.append("stream_bit0 " + "".join(map(str, model_stream)))
+    # the model's neighbour plates fall for a 1, the bench's rise
+    for name, phase in zip(("stream_bit1", "stream_outer"), NEIGHBOUR_PHASES):
+        lines.append(f"{name} " + "".join(str(1 - bit) for bit in neighbour(stream, phase)[8 * IDLE_WORDS:]))
+    (folder / "replay.stim").write_text("\n".join(lines) + "\n")
+    result = subprocess.run([str(REPLAY), f"+params={params_file}", "+stimulus=replay.stim", "+wave=replay_wave.txt",
+                             "+bits=replay_bits.txt"], cwd=folder, capture_output=True, text=True)
+    (folder / "replay.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"replay exited {result.returncode}, see replay.log")
+    table = np.loadtxt(folder / "replay_wave.txt", ndmin=2)
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 100:
+        raise RuntimeError("replay_wave.txt does not hold a waveform")
+    # the model writes its starting step twice
+    repeated = np.concatenate(([False], (np.diff(table[:, 0]) == 0) & (np.diff(table[:, 1]) == 0)))
+    return table[~repeated, 0] * 1e-12, table[~repeated, 1]
 
 
 def received_bits(run, vdd):
@@ -282,104 +232,121 @@ def received_bits(run, vdd):
     return prbs.interleave(even, odd)
 
 
-def sampling_phase(run, t_first, name):
-    edges = wave.rising_edges(run["time"], run[name], float(np.max(run[name])) / 2)
-    edges = edges[edges > t_first]
-    return float(np.median(np.mod(edges - t_first, UI))), edges
+def slicer_margins(run, t_first, bits, clock, vref, delay, vdd):
+    """Sampling margins of one slicer, and its margin against a moved sampling instant."""
+    edges = wave.rising_edges(run["time"], run[clock], vdd / 2) + delay
+    times, expected = margins.bits_at(edges, t_first, UI, bits)
+    reference = float(np.mean(run[vref][run["time"] > t_first]))
+    amp = run["v(xlane.xrx.amp)"]
+    return (margins.sampling_margins(run["time"], amp, reference, times, expected, UI),
+            margins.margin_curve(run["time"], amp, reference, times, expected, UI))
 
 
 def main():
-    folder, vdd = environment()
+    folder, vdd = stimulus.environment("lane")
+    geometry = (float(os.environ["SIGNOFF_GAP_UM"]), float(os.environ["SIGNOFF_OFFSET_UM"]))
+    checks = {name: stimulus.start(folder, name.replace("char_", "check_"),
+                                   (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1])
+              for name in CHECKS}
 
-    # block characterisation, side by side, and the pre-run as soon as the front end is known
-    jobs = {bench: start_bench(folder, bench) for bench in CHARACTERISATION}
-    figures = finish_bench(folder, jobs["char_rx_amp"]) | finish_bench(folder, jobs["char_plate"])
-    gain = figures["rx_amp_gain"]
-    nominal_low, nominal_high = 0.2 * vdd, vdd * (0.2 + 0.6 * 127 / 128)
-    separations = [figures[f"plate_swing_pos{index}_mv"] * gain for index in range(3)]
-    settings = {
-        "position": codes.steering_position(separations, tie=2 * 0.6 * vdd / 128 * 1e3),
-        "vref_even": codes.dac_code(figures["rx_amp_trip_v"], nominal_low, nominal_high),
-        "vref_odd": codes.dac_code(figures["rx_amp_trip_v"], nominal_low, nominal_high),
-        "deskew_even": 32, "deskew_odd": 32,
-        "strobe_sel": 0,
-        "launch_s": 0.6e-9,
-    }
+    # characterise, then train 16 bits on the model
+    results = characterise.characterise(folder, vdd, [geometry])[geometry]
+    params_file = characterise.parameter_file(folder, geometry)
+    trained = train(folder, params_file)
+    settings = trained[0]
+    if settings["flags"]:
+        log(f"lane: bit 0 ends training with flags {settings['flags']:05b}")
+    log(f"lane: codes of bit 0 {settings}")
 
-    # short run for the sampling phases and levels
-    stream = serial_stream(PRE_RUN_PRBS_BITS, PRE_RUN_PREAMBLE_BITS, tail=0)
-    log(f"lane: pre-run with {settings}")
-    pre_job = start_lane(folder, "lane_pre", stream, settings, PRE_RUN_FLUSH_BITS)
-    for bench in ("char_slicer", "char_ref_dac", "deskew"):
-        figures |= finish_bench(folder, jobs[bench])
-    delays = deskew_table(folder)
-    low, high = figures["ref_dac_low_v"], figures["ref_dac_high_v"]
-    pre = finish_lane(folder, pre_job)
-    t_first, opening = slicer_input_eye(pre, stream, PRE_RUN_PREAMBLE_BITS, PRE_RUN_PRBS_BITS, 0.1e-9, 1.0e-9)
-    even_phase, even_edges = sampling_phase(pre, t_first, "v(xlane.xrx.clk_even)")
-    odd_phase, _ = sampling_phase(pre, t_first, "v(xlane.xrx.clk_odd)")
-    even_code, odd_code = codes.deskew_pair(delays, 32, 32, codes.wrap(opening.phase - even_phase, UI),
-                                             codes.wrap(opening.phase - odd_phase, UI), UI)
-    bits = stream[PRE_RUN_PREAMBLE_BITS:PRE_RUN_PREAMBLE_BITS + PRE_RUN_PRBS_BITS]
-    level_high, level_low = eye.levels(pre["time"], pre["v(xlane.xrx.amp)"], UI, t_first, bits, opening.phase)
-    middle = (level_high + level_low) / 2
+    # the transistor lane on bit 0's codes, and the front end from the other idle state
+    stream = serial_stream()
+    # the last compared bit leaves its deser4 within two words and is read 600 ps after a strobe
+    stop = crossing(results, first_compared() + PRBS_BITS) + 3 * WORD_PERIOD
+    lane_job = stimulus.start(folder, "lane", lane_deck(results, settings, stream, results["clock_plate_v"], stop),
+                              levels=True)
+    front_job = stimulus.start(folder, "front_end", front_end_deck(results, stream, settings["steer"]))
+    model_time, model_amp = replay(folder, params_file, settings, stream, results)
+    figures = {}
+    for name, job in checks.items():
+        found = stimulus.finish(folder, job)
+        missing = [figure for figure in CHECKS[name] if figure not in found]
+        if missing:
+            raise RuntimeError(f"{name}: no figure {', '.join(missing)}")
+        figures |= {figure: found[figure] for figure in CHECKS[name]}
+    stimulus.finish(folder, front_job)
+    stimulus.finish(folder, lane_job)
 
-    strobe_edges = wave.rising_edges(pre["time"], pre["v(rx_strobe)"], vdd / 2)
-    moved = even_edges + delays[even_code] - delays[32]
-    settings |= {
-        "vref_even": codes.dac_code(middle, low, high),
-        "vref_odd": codes.dac_code(middle, low, high),
-        "deskew_even": even_code, "deskew_odd": odd_code,
-        "strobe_sel": codes.strobe_select(moved, strobe_edges[strobe_edges > t_first], PERIOD, *STROBE_RISING_WINDOW),
-        "launch_s": t_first - PRE_RUN_PREAMBLE_BITS * UI - CLOCK_START,
-    }
-    (folder / "codes.txt").write_text("".join(f"{key} = {value}\n" for key, value in settings.items()))
-
-    # the lane with the codes
-    stream = serial_stream(PRBS_BITS)
-    log(f"lane: run with {settings}")
-    run = finish_lane(folder, start_lane(folder, "lane", stream, settings, FLUSH_BITS))
-    earliest = settings["launch_s"] - WORD_PERIOD
-    t_first, opening = slicer_input_eye(run, stream, PREAMBLE_BITS, PRBS_BITS, earliest, earliest + 2 * WORD_PERIOD)
-    bits = stream[PREAMBLE_BITS:PREAMBLE_BITS + PRBS_BITS]
+    names = [probe.replace("xlane.", "").replace("xrx.", "") for probe in PROBES]
+    data = wave.read_wrdata(folder / "lane.txt", names)
+    run = {probe: data[short] for probe, short in zip(PROBES, names)} | {"time": data["time"]}
+    first = first_compared()
+    bits = stream[first:first + PRBS_BITS]
+    predicted = crossing(results, first)
+    t_first = eye.bit_start(run["time"], run["v(xlane.xrx.amp)"], UI, bits, predicted - UI / 2, predicted + UI / 2)
+    opening = eye.fold(run["time"], run["v(xlane.xrx.amp)"], UI, t_first, bits)
     drift = eye.baseline_drift(run["time"], run["v(xlane.rx)"], UI, t_first, bits, opening.phase)
 
+    front = wave.read_wrdata(folder / "front_end.txt", ["v(rx)", "v(amp)"])
+    front_first = eye.bit_start(front["time"], front["v(amp)"], UI, bits, predicted - UI / 2, predicted + UI / 2)
+    front_eye = eye.fold(front["time"], front["v(amp)"], UI, front_first, bits)
+    front_drift = eye.baseline_drift(front["time"], front["v(rx)"], UI, front_first, bits, front_eye.phase)
+
+    model_first = eye.bit_start(model_time, model_amp, UI, bits, predicted - UI / 2, predicted + UI / 2)
+    model_eye = eye.fold(model_time, model_amp, UI, model_first, bits)
+
     received = received_bits(run, vdd)
-    shift, errors, checked = prbs.locate(received, stream, PREAMBLE_BITS, PRBS_BITS)
+    shift, errors, checked = prbs.locate(received, stream, first, PRBS_BITS)
 
     window = (t_first, t_first + PRBS_BITS * UI)
     joules = {name: energy.supply_energy(run["time"], run[f"i(v{name})"], vdd, *window)
               for name in ("tx", "rx", "ctx", "crx")}
-    per_bit = energy.energy_per_bit(joules["tx"] + joules["rx"], joules["ctx"] + joules["crx"],
-                                    SHARED_OVER, PRBS_BITS)
+    delay = results["slicer_delay_ps"] * 1e-12
+    even, even_curve = slicer_margins(run, t_first, bits, "v(xlane.xrx.clk_even)", "v(xlane.xrx.vref_even)", delay, vdd)
+    odd, odd_curve = slicer_margins(run, t_first, bits, "v(xlane.xrx.clk_odd)", "v(xlane.xrx.vref_odd)", delay, vdd)
+    np.savetxt(folder / "margins.txt", np.column_stack([even_curve[0] * 1e12, even_curve[1] * 1e3, odd_curve[1] * 1e3]),
+               header=f"offset_ps even_mv odd_mv; even early {even.early * 1e12:.2f} late {even.late * 1e12:.2f}, "
+                      f"odd early {odd.early * 1e12:.2f} late {odd.late * 1e12:.2f}")
     np.savetxt(folder / "eye.txt", np.column_stack([run["time"], run["v(xlane.xrx.amp)"]]),
                header=f"t_first {t_first:.6e} ui {UI:.6e} bits {''.join(map(str, bits))}")
 
-    results = {
+    figures |= {
         "bit_errors": errors,
         "bits_checked": checked,
         "eye_height_mv": opening.height * 1e3,
         "eye_width_ui": opening.width,
-        "energy_pj_per_bit": per_bit * 1e12,
+        "model_eye_height_mv": model_eye.height * 1e3,
+        "eye_height_error_pct": eye.eye_height_error_pct(model_eye.height * 1e3, opening.height * 1e3),
+        "energy_pj_per_bit": energy.lane_energy_per_bit(joules, PRBS_BITS, SHARED_OVER) * 1e12,
         "energy_tx_pj_per_bit": joules["tx"] / PRBS_BITS * 1e12,
         "energy_rx_pj_per_bit": joules["rx"] / PRBS_BITS * 1e12,
         "energy_clock_pj_per_bit": (joules["ctx"] + joules["crx"]) / SHARED_OVER / PRBS_BITS * 1e12,
-        "baseline_drift_mv": drift * 1e3,
-        "rx_amp_gain": gain,
-        "rx_amp_linearity_pct": figures["rx_amp_linearity_pct"],
-        "slicer_resolve_low_ps": figures["slicer_resolve_low_ps"],
-        "slicer_resolve_high_ps": figures["slicer_resolve_high_ps"],
-        "steer_position": settings["position"],
+        "baseline_drift_mv": max(drift, front_drift) * 1e3,
+        "baseline_drift_idle_low_mv": drift * 1e3,
+        "baseline_drift_idle_high_mv": front_drift * 1e3,
+        "even_margin_mv": even.volts * 1e3,
+        "even_early_ui": even.early / UI,
+        "even_late_ui": even.late / UI,
+        "odd_margin_mv": odd.volts * 1e3,
+        "odd_early_ui": odd.early / UI,
+        "odd_late_ui": odd.late / UI,
+        "centring_error_ps": max(abs(even.centring_error), abs(odd.centring_error)) * 1e12,
+        "steer_position": settings["steer"],
         "vref_even_code": settings["vref_even"],
         "vref_odd_code": settings["vref_odd"],
         "deskew_even_code": settings["deskew_even"],
         "deskew_odd_code": settings["deskew_odd"],
         "strobe_sel": settings["strobe_sel"],
+        "training_flags": settings["flags"],
         "latency_bits": shift,
+        "transistor_bits": round(stop / UI),
+        "cpu_minutes": cpu_minutes(),
     }
-    for name, value in results.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError) as error:
+        sys.exit(f"lane: {error}")

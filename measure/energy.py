@@ -32,3 +32,13 @@ def energy_per_bit(per_bit_joules, shared_joules, shared_over, bits):
     if not shared_over > 0:
         raise ValueError(f"shared_over {shared_over} must be positive")
     return (per_bit_joules + shared_joules / shared_over) / bits
+
+
+def lane_energy_per_bit(joules, bits, shared_over):
+    """Energy a bit from the lane's split supplies: transmit and receive per bit, the clock
+    supplies shared over `shared_over` bits. `joules` maps tx, rx, ctx and crx to energies."""
+    missing = {"tx", "rx", "ctx", "crx"} - set(joules)
+    if missing:
+        raise ValueError(f"no energy for supplies {sorted(missing)}")
+    return energy_per_bit(per_bit_joules=joules["tx"] + joules["rx"],
+                          shared_joules=joules["ctx"] + joules["crx"], shared_over=shared_over, bits=bits)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.energy import charge, energy_per_bit, supply_energy
+from measure.energy import charge, energy_per_bit, lane_energy_per_bit, supply_energy
 
 NS = 1e-9
 
@@ -59,3 +59,13 @@ def test_energy_per_bit():
         energy_per_bit(10e-12, 32e-12, 16, 0)
     with pytest.raises(ValueError):
         energy_per_bit(10e-12, 32e-12, 16, -5)
+
+
+def test_lane_energy_takes_each_supply_its_own_way():
+    joules = {"tx": 10e-12, "rx": 6e-12, "ctx": 16e-12, "crx": 48e-12}
+    assert lane_energy_per_bit(joules, 20, 16) == near((16e-12 + 4e-12) / 20)
+    # the clock supplies shared, not the bit's own
+    swapped = {"tx": 16e-12, "rx": 48e-12, "ctx": 10e-12, "crx": 6e-12}
+    assert lane_energy_per_bit(swapped, 20, 16) != near(lane_energy_per_bit(joules, 20, 16))
+    with pytest.raises(ValueError):
+        lane_energy_per_bit({"tx": 1e-12, "rx": 1e-12, "ctx": 1e-12}, 20, 16)

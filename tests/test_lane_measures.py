@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import codes, eye, prbs, wave
+from measure import eye, prbs, wave
 
 UI = 78.125e-12
 
@@ -105,44 +105,6 @@ def test_locate_rejects_bad_windows():
         prbs.locate([0, 2, 1], sent, 0, 2)
 
 
-def test_steering_position_rules():
-    assert codes.steering_position([28.6, 28.6, 20.0], tie=0.1) == 1
-    assert codes.steering_position([30.0, 20.0, 10.0], tie=0.1) == 0
-    assert codes.steering_position([10.0, 20.0, 30.0], tie=0.1) == 2
-    assert codes.steering_position([30.0, 29.95, 10.0], tie=0.1) == 1
-    assert codes.steering_position([30.0, 10.0, 29.95], tie=0.1) == 0
-    assert codes.steering_position([29.95, 10.0, 30.0], tie=0.1) == 0
-    with pytest.raises(ValueError):
-        codes.steering_position([1.0, 2.0], tie=0.1)
-
-
-def test_dac_code_known_values():
-    low, high = 0.14, 0.7 * (0.2 + 0.6 * 127 / 128)
-    assert codes.dac_code(0.35, low, high) == 64
-    assert codes.dac_code(low, low, high) == 0
-    assert codes.dac_code(high, low, high) == 127
-    assert codes.dac_code(0.0, low, high) == 0
-    assert codes.dac_code(0.9, low, high) == 127
-    with pytest.raises(ValueError):
-        codes.dac_code(0.35, high, low)
-
-
-def test_deskew_code_nearest_either_side():
-    delays = [10.0, 12.0, 15.0, 19.0]
-    assert codes.deskew_code(delays, 14.0) == 2
-    assert codes.deskew_code(delays, 12.9) == 1
-    assert codes.deskew_code(delays[::-1], 14.0) == 1
-    with pytest.raises(ValueError):
-        codes.deskew_code([], 1.0)
-
-
-def test_centre_targets_within_table():
-    delays = np.linspace(30.0, 230.0, 64)
-    targets = codes.centre_targets(delays, 0, 10.0, 78.125)
-    assert targets == pytest.approx([40.0, 118.125, 196.25])
-    assert codes.centre_targets(delays, 63, -10.0, 78.125) == pytest.approx([63.75, 141.875, 220.0])
-
-
 def test_rising_edges_of_a_ramp_square_wave():
     index = np.arange(1000)
     time = index * 1e-12
@@ -163,40 +125,3 @@ def test_interleave_order():
         prbs.interleave(even, odd[:3])
     with pytest.raises(ValueError):
         prbs.interleave([[1, 0]], [[1]])
-
-
-def test_wrap_both_signs():
-    assert codes.wrap(50e-12, UI) == pytest.approx(50e-12 - UI)
-    assert codes.wrap(-50e-12, UI) == pytest.approx(UI - 50e-12)
-    assert codes.wrap(10e-12, UI) == pytest.approx(10e-12)
-    assert codes.wrap(-10e-12, UI) == pytest.approx(-10e-12)
-    with pytest.raises(ValueError):
-        codes.wrap(1.0, 0.0)
-
-
-def test_deskew_pair_centres_and_pairs():
-    delays = np.linspace(60e-12, 180e-12, 64)
-    step = delays[1] - delays[0]
-    # even must move +10 ps (or +10 - 78 ps), odd -5 ps: the pair nearest in delay with most room
-    even, odd = codes.deskew_pair(delays, 32, 32, 10e-12, -5e-12, UI)
-    assert delays[even] == pytest.approx(delays[32] + 10e-12, abs=step / 2)
-    assert delays[odd] == pytest.approx(delays[32] - 5e-12, abs=step / 2)
-    odd, even = codes.deskew_pair(delays, 32, 32, -5e-12, 10e-12, UI)
-    assert delays[odd] == pytest.approx(delays[32] - 5e-12, abs=step / 2)
-
-
-def test_deskew_pair_rejects_a_short_table():
-    delays = np.linspace(60e-12, 70e-12, 64)
-    with pytest.raises(ValueError):
-        codes.deskew_pair(delays, 0, 0, 30e-12, -30e-12, UI)
-
-
-def test_strobe_select_window():
-    period = 156.25e-12
-    clock = np.arange(0, 3e-9, period)
-    assert codes.strobe_select(clock, clock[4::4] + 80e-12, period, 46.5e-12, 124.6e-12) == 0
-    assert codes.strobe_select(clock, clock[4::4] + 20e-12, period, 46.5e-12, 124.6e-12) == 1
-    assert codes.strobe_select(clock, clock[4::4] + 130e-12, period, 46.5e-12, 124.6e-12) == 1
-    assert codes.strobe_select(clock, clock[4::4] + 46.5e-12, period, 46.5e-12, 124.6e-12) == 0
-    with pytest.raises(ValueError):
-        codes.strobe_select(clock + 5e-9, [1e-9], period, 46.5e-12, 124.6e-12)
