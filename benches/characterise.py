@@ -271,7 +271,9 @@ def ref_dac_step(folder, vdd, table):
     time = data["time"]
     moments = [edges.first_crossing(time, data["v(c6)"], vdd / 2, direction, t - DAC_HOLD / 2, t + DAC_HOLD / 2)
                for (t, _), direction in zip(DAC_CHANGES, (1, -1))]
-    step = (table["dac_v127"] - table["dac_v0"]) / 127
+    # the mean step over the span the table covers, so a table that is not monotonic still gives one
+    levels = [table[f"dac_v{code}"] for code in range(128)]
+    step = (max(levels) - min(levels)) / 127
     finals = (table["dac_v96"], table["dac_v32"])
     settle, tau = response.slowest_step(time, data["v(ref)"], list(zip(moments, finals)), step / 2)
     return {"dac_settle_ps": settle * 1e12, "dac_tau_ps": tau * 1e12}
