@@ -95,7 +95,8 @@ def lane_deck(params, settings, stream, clock_plate, stop):
         else:
             text += f"Ven{segment} en{segment} 0 0\n"
     release = settle_release(params)
-    text += "\n* settle for the first wake bits\n"
+    text += "\n* settle for the first wake bits; the forwarded clock has run since reset, so clk_rx's stays low\n"
+    text += "Vclk_settle clk_settle 0 0\n"
     text += source("settle", "settle", stimulus.pwl([(0, "{vdd}"), (release - EDGE / 2, "{vdd}"), (release + EDGE / 2, 0)]))
 
     text += "\n* trained codes\n"
@@ -104,7 +105,7 @@ def lane_deck(params, settings, stream, clock_plate, stop):
     text += f"Vstrobe_sel strobe_sel 0 {stimulus.level(settings['strobe_sel'])}\n"
 
     text += ("\n* the lane\n"
-             "Xlane de0 de1 de2 de3 do0 do1 do2 do3 clk_in clkb_in settle en0 en1 en2 en3 en4 en5 agg_a agg_b\n"
+             "Xlane de0 de1 de2 de3 do0 do1 do2 do3 clk_in clkb_in settle clk_settle en0 en1 en2 en3 en4 en5 agg_a agg_b\n"
              "+ strobe_sel ve0 ve1 ve2 ve3 ve4 ve5 ve6 vo0 vo1 vo2 vo3 vo4 vo5 vo6\n"
              "+ ke0 ke1 ke2 ke3 ke4 ke5 ko0 ko1 ko2 ko3 ko4 ko5\n"
              "+ qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3\n"

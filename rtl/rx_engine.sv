@@ -16,6 +16,7 @@ module rx_engine import domcap_pkg::*; #(
   output logic                 load_o,
   output sideband_t            sideband_o,
   output logic                 settle_o,
+  output logic                 clk_settle_o,
   output logic                 done_o
 );
 
@@ -95,6 +96,7 @@ module rx_engine import domcap_pkg::*; #(
   lane_command_t command_q, command_d;
   sideband_t     sideband_q;
   logic          settle_q, settle_d;
+  logic          clock_settled_q;
   logic          update, last, finish, load_d, load_q;
   logic [2:0]    pattern, other_pattern;
   logic          by_parity, by_service, steer_position, steer_centre, keep_patterns;
@@ -507,6 +509,7 @@ module rx_engine import domcap_pkg::*; #(
       command_q        <= '0;
       load_q           <= 1'b0;
       settle_q         <= 1'b0;
+      clock_settled_q  <= 1'b0;
       sideband_q       <= {1'b0, {MaxBits{PatternIdle}}, {MaxBits{2'd1}}};
     end else begin
       load_q <= 1'b0;
@@ -536,6 +539,7 @@ module rx_engine import domcap_pkg::*; #(
         command_q  <= command_d;
         load_q     <= load_d;
         settle_q   <= settle_d;
+        if (settle_q && !settle_d) clock_settled_q <= 1'b1;
         sideband_q <= sideband_d;
         age_q      <= update ? 3'd0 : (age_q == '1 ? age_q : age_q + 3'd1);
         if (finish) begin
@@ -549,6 +553,9 @@ module rx_engine import domcap_pkg::*; #(
   assign load_o     = load_q;
   assign sideband_o = sideband_q;
   assign settle_o   = settle_q;
+  // the forwarded clock runs from reset, so clk_rx settles with the first wake only; a later settle
+  // would move its plate off the level the running clock holds it at
+  assign clk_settle_o = settle_q && !clock_settled_q;
   assign done_o     = done_q;
 
   logic unused_settings;

@@ -164,7 +164,8 @@ module rx_lane import domcap_pkg::*; #(
     .separation_o   (separation_odd)
   );
 
-  // park: best position, ties within two steps a slicer to the centre, else the lower index.
+  // park: best position, ties within four steps a slicer to the centre, else the lower index; a level's
+  // threshold error may reach 12 mV, about three steps, and a bit at the 8.75 um tie measured three apart
   // Each step takes one word, its comparisons in step A and its choice in step B.
   logic [2:0][7:0] sum_q;
   logic [7:0]      maximum_q, best_sum_q;
@@ -199,8 +200,8 @@ module rx_lane import domcap_pkg::*; #(
       unique case (command_q.index)
         4'd1: greater_q <= {sum_q[1] > sum_q[2], sum_q[0] > sum_q[2], sum_q[0] > sum_q[1]};
         4'd2: begin
-          tied_q[0] <= {1'b0, sum_q[0]} + 9'd4 >= {1'b0, maximum_q};
-          tied_q[1] <= {1'b0, sum_q[1]} + 9'd4 >= {1'b0, maximum_q};
+          tied_q[0] <= {1'b0, sum_q[0]} + 9'd8 >= {1'b0, maximum_q};
+          tied_q[1] <= {1'b0, sum_q[1]} + 9'd8 >= {1'b0, maximum_q};
         end
         4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd10: begin
           {carry_q, product_q[7:0]} <= {1'b0, product_q[7:0]} + {1'b0, addend[7:0]};

@@ -6,6 +6,7 @@ module rx_logic import domcap_pkg::*; #(
   input  logic                  ctl_rst_ni,
   input  logic [BITS-1:0][7:0]  rx_q_i,
   output logic                  settle_o,
+  output logic                  clk_settle_o,
   output logic [BITS-1:0][6:0]  vref_even_o,
   output logic [BITS-1:0][6:0]  vref_odd_o,
   output logic [BITS-1:0][5:0]  deskew_even_o,
@@ -148,6 +149,7 @@ module rx_logic import domcap_pkg::*; #(
     .load_o      (load),
     .sideband_o,
     .settle_o,
+    .clk_settle_o,
     .done_o      (done)
   );
 

@@ -7,7 +7,7 @@ module reset_tb;
 
   logic                  tx_clk, rx_clk, ctl_clk;
   logic                  rst_n, ctl_rst_n;
-  logic                  word_ready, fwd_en, settle, data_valid, irq;
+  logic                  word_ready, fwd_en, settle, clk_settle, data_valid, irq;
   logic [Bits-1:0][7:0]  tx_bits;
   logic [Bits-1:0][5:0]  tx_en;
   logic [Bits-1:0][6:0]  vref_even, vref_odd;
@@ -39,6 +39,7 @@ module reset_tb;
     .ctl_rst_ni   (ctl_rst_n),
     .rx_q_i       ('0),
     .settle_o     (settle),
+    .clk_settle_o (clk_settle),
     .vref_even_o  (vref_even),
     .vref_odd_o   (vref_odd),
     .deskew_even_o(deskew_even),
@@ -75,10 +76,10 @@ module reset_tb;
   // every output bit, each top in one vector
   logic [$bits(tx_bits) + $bits(tx_en) + 2 - 1:0] tx_outputs;
   logic [$bits(vref_even) * 2 + $bits(deskew_even) * 2 + $bits(strobe_sel) + $bits(sideband)
-         + $bits(rx_data) + $bits(reg_rdata) + 3 - 1:0] rx_outputs;
+         + $bits(rx_data) + $bits(reg_rdata) + 4 - 1:0] rx_outputs;
 
   assign tx_outputs = {word_ready, fwd_en, tx_bits, tx_en};
-  assign rx_outputs = {settle, data_valid, irq, vref_even, vref_odd, deskew_even, deskew_odd,
+  assign rx_outputs = {settle, clk_settle, data_valid, irq, vref_even, vref_odd, deskew_even, deskew_odd,
                        strobe_sel, sideband, rx_data, reg_rdata};
 
   int unknowns;

@@ -17,7 +17,7 @@ module train_tb;
 
   logic                  enable, tx_clk, rx_clk, ctl_clk, rst_n, ctl_rst_n;
   logic [Bits-1:0][15:0] tx_data, rx_data;
-  logic                  word_ready, wake, fwd_en, fwd_en_channel, settle, data_valid;
+  logic                  word_ready, wake, fwd_en, fwd_en_channel, settle, clk_settle, data_valid;
   logic [Bits-1:0][7:0]  tx_bits, rx_q;
   logic [Bits-1:0][5:0]  tx_en;
   logic [Bits-1:0][6:0]  vref_even, vref_odd;
@@ -73,6 +73,7 @@ module train_tb;
     .ctl_rst_ni   (ctl_rst_n),
     .rx_q_i       (rx_q),
     .settle_o     (settle),
+    .clk_settle_o (clk_settle),
     .vref_even_o  (vref_even),
     .vref_odd_o   (vref_odd),
     .deskew_even_o(deskew_even),
@@ -162,6 +163,20 @@ module train_tb;
     $display("FAIL %s", message);
     failures++;
   endtask
+
+  // clk_rx settles with the first wake after reset only, and never without settle
+  int clk_settle_starts;
+  initial begin
+    clk_settle_starts = 0;
+    forever begin
+      @(posedge clk_settle);
+      clk_settle_starts++;
+    end
+  end
+  initial forever begin
+    @(posedge rx_clk);
+    if (clk_settle && !settle) fail("clk_settle high without settle");
+  end
 
   // the bench drives on falling edges, the logic samples on rising edges
   task automatic write_register(input logic [7:0] address, input logic [31:0] value);
@@ -583,6 +598,7 @@ module train_tb;
     end
 
     if (trace_file != 0) $fclose(trace_file);
+    if (clk_settle_starts > 1) fail($sformatf("clk_settle rose %0d times after one reset", clk_settle_starts));
     $display("failures = %0d", failures);
     $finish;
   end
