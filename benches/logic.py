@@ -177,8 +177,10 @@ def run_case(case, folder, stale):
     out = folder / case.name
     out.mkdir(parents=True, exist_ok=True)
     plusargs = case.plusargs + (f"+tx_phase={case.phases[0]}", f"+rx_phase={case.phases[1]}")
+    # at 4 steps a UI the model's decisions, quantised to 19.5 ps, came after the slicer clock's falling
+    # edge once the slicer's clock-to-q reached 48.6 ps at tt
     if not any(arg.startswith("+steps_per_ui=") for arg in plusargs):
-        plusargs += ("+steps_per_ui=4",)
+        plusargs += ("+steps_per_ui=8",)
     status, cpu = run([str(TRAIN), f"+params={params}", f"+out={out}", *plusargs], folder / f"{case.name}.log", out)
     passed, why = judge(case, (folder / f"{case.name}.log").read_text(), status)
     return passed, why, cpu
@@ -212,10 +214,26 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
+def one_case(name, folder, stale):
+    """Run one named case alone; exit 1 if it fails."""
+    chosen = [case for case in cases() if case.name == name]
+    if not chosen:
+        sys.exit(f"logic: no case {name}")
+    passed, why, cpu = run_case(chosen[0], folder, stale)
+    print(f"case {name} {'passes' if passed else 'fails'}: {why}, {cpu:.1f} cpu s")
+    if not passed:
+        sys.exit(1)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     stale = stale_by(TRAIN, TRAIN_SOURCES)
+    if len(sys.argv) == 3 and sys.argv[1] == "--case":
+        one_case(sys.argv[2], folder, stale)
+        return
+    if len(sys.argv) != 1:
+        sys.exit("usage: logic.py [--case NAME]")
     listed = cases()
     # longest first
     order = sorted(listed, key=lambda case: "+steps_per_ui=8" not in case.plusargs)
