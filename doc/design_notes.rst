@@ -1,28 +1,36 @@
 Design notes
 ============
 
-Each entry records a design failure met while building the slice, its cause and the fix taken. Figures
-are from schematic simulations in ngspice with the ASAP7 models, run at the corner named.
+Each entry records a design failure met while building the slice, its cause and the fix taken. Figures of
+circuits are from schematic simulations in ngspice 45 with the ASAP7 models, at the corner and on the bench
+named. Figures of the logic and the model come from the Verilator and Yosys runs named.
 
 rx_amp linearity with a diode-connected load
 --------------------------------------------
 
-An inverter loaded by a diode-connected inverter was the first rx_amp. Over many fin ratios and with
-drain resistors its large-signal gain departed from the small-signal gain by 18 to 30% within 200 mV of
-the trip point, against the 10% that the level search needs. rx_amp is now an inverter used as the
-core of an inverting amplifier, with R1 from the plate to its input and R2 from its output back to its
-input, and C1 and C2 across them so the gain holds above 1 GHz. Its gain is 1.02 to 1.08 and its
-linearity error 2.4 to 5.7% over the five corners (char_rx_amp bench). R1 is a second restore path for
-the plate beside R_f, and the combined time constant is about 19 ns at ff against the 5.5 ns minimum.
+An inverter loaded by a diode-connected inverter was the first rx_amp. Over many fin ratios and with drain
+resistors its large-signal gain departed from the small-signal gain by 18 to 30% within 200 mV of the trip
+point, against the 10% that the level search needs. rx_amp is now an inverter used as the core of an
+inverting amplifier, with R1 from the plate to its input and R2 from its output back to its input, and C1
+and C2 across them so the gain holds above 1 GHz. Its gain is 1.02 to 1.08 and its linearity error 2.3 to
+5.7% over the five corners (lane bench, deck benches/char_rx_amp.sp). R1 is a second restore path for the
+plate beside R_f; the plate's time constant with settle low is 19.5 to 36.4 ns over the five corners
+(characterisation, plate_tau_ps), against the 5.5 ns minimum.
 
 Settle released at the end of a run
 -----------------------------------
 
-With settle shunting R_f through a strong switch, the plate followed each run of the level pattern and
-was frozen half a swing away from its balanced mean when settle fell at a run boundary (-104 mV at tt).
-A weak switch averages the pattern but has not converged within 32 bits. The lane preamble now starts
-four bits into the level pattern, so settle falls in the middle of a run, where the plate passes through
-its balanced mean, and the settle path is a transmission gate in series with 25 kohm.
+With settle shunting R_f through a strong switch, the plate followed each run of the level pattern and was
+frozen half a swing away from its balanced mean when settle fell at a run boundary (-104 mV at tt). A
+transmission gate in series with 25 kohm averaged the pattern but did not converge: about 2 ns at ss, so the
+32 settle bits were 1.3 time constants, and the first lane released the plate 31 mV off its mean at ss_cold
+(baseline drift 8.0 mV, lane bench). The transmitter's undefined idle state set the sign. The settle path is
+now 6 kohm in series with a 4-fin transmission gate (about 8 kohm in all), the pattern during settle is
+1010, whose mean is the balanced level at any instant, the switch gates ramp through 100 kohm and 10 fF so
+the switch opens over about 1 ns, and the transmitter idles with every segment low. On the front-end deck
+(tx_driver, plate, rx_amp and PRBS7 neighbours, the deck that the lane bench now writes as front_end.sp) the drift stayed under 5 mV at all
+five corners from both idle states and with the release at a bit boundary or mid-bit, worst 2.05 mV at
+ff_hot.
 
 clk_rx settle across the feedback resistor
 ------------------------------------------
@@ -30,65 +38,517 @@ clk_rx settle across the feedback resistor
 A transmission gate across clk_rx's R_f loaded the amplifier output, so the plate settled 8 to 13 mV from
 its running operating point, and the limiting amplifier's low large-signal loop gain left R_f to correct
 that over about 130 ns. An abrupt release also froze the clock ripple onto the plate. The settle path now
-runs from the plate through a transmission gate and 3 kohm to a replica inverter biased at the trip
-point, and the switch gates are slowed to open over about 1 ns. The duty cycle of clk is within 50 +- 1.2%
-at every corner after settle.
+runs from the plate through a transmission gate and 3 kohm to a replica inverter biased at the trip point,
+and the switch gates are slowed to open over about 1 ns. After the release clk_rx's output duty cycle is
+48.9 to 51.3% over the five corners, worst at ss_hot, and 44.7 / 55.3% at ss_hot while settle is high (clock
+group transient with junctions).
 
 clk3g2 polarity
 ---------------
 
-tx_mux4 needs clk3g2 in phase with the clock that drives the 1.6 GHz divider. A single inverting clk_buf
-on that net left 8 to 25 ps of hold margin in the second stage and moved the slot order by two. clk_buf is
-a non-inverting pair of inverters.
+tx_mux4 needs clk3g2 in phase with the clock that drives the 1.6 GHz divider. A single inverting clk_buf on
+that net left 8 to 25 ps of hold margin in the second stage and moved the slot order by two. clk_buf is a
+non-inverting pair of inverters.
 
 deser4 retiming margin
 ----------------------
 
 The strobe retiming samples on a rising or a falling clock edge half a period (78 ps) apart, so no
-strobe_sel rule can keep 40 ps of set-up and hold on every code. The rule keeps at least 36.6 ps (ss_cold)
-and the framing bench shows no framing error over the swept delays. The 40 ps figure of the plan is not
-met and stands as 36.6 ps.
+strobe_sel rule can keep 40 ps of set-up and hold on every code. An earlier version of this note gave 36.6
+ps at ss_cold as the margin kept, with no run behind it. The framing bench now prints the latest settling and
+the least hold it sees over its strobe phases (settle_ps_max, hold_ps_min), and the characterisation measures
+the deser4's set-up on each phase: -9.0 ps on the rising and 8.2 ps on the falling edge at tt, up to 48.8 ps
+on the falling edge at ss_hot (deser4_setup_rise_ps, deser4_setup_fall_ps). The logic chooses strobe_sel
+from where the frame jumps over its sweep, so the rule no longer rests on a fixed margin.
 
 Lane simulation time
 --------------------
 
-The transistor lane holds about 1,790 devices and the OSDI BSIM-CMG model costs about 12 us an
-evaluation, so a 0.5 ps time step gave roughly 230 CPU seconds a nanosecond. A 1 ps maximum step and the
-KLU solver bring it to about 80 CPU seconds a nanosecond, and the lane saves only the nets it measures.
+The first transistor lane held 1,780 transistors and cost about 5.3 CPU seconds a bit at tt: about 8 us a
+BSIM-CMG evaluation at the 1 ps step that the deck needed, with KLU, which is faster than the sparse solver.
+The first ref_dac's 456 static transistors in two DACs took about a quarter of the evaluations, and reltol
+2e-3 changed no bit for about 5% less CPU. The lane now has no pre-run, a preamble of 40 bits of 1010 and 8
+of the level pattern, stops three words after the last compared bit, and has two ref_dacs of 28
+transistors each. Its transistor deck took 17.3 CPU minutes at tt with a 1 ps step on a loaded machine, and
+732 CPU seconds (about 3.5 CPU seconds a bit) with the 2 ps step below (lane bench at tt).
 
 A 2 ps time step
 ----------------
 
-With the lane's maximum time step raised to 2 ps, ngspice stopped at 4.7 ns with "timestep too small" on
-the clock source node at tt. The lane keeps a 1 ps maximum step.
+In the first lane a maximum step of 2 ps stopped at 4.7 ns with "timestep too small" on the clock source
+node at tt, and every maximum step above 1 ps, with trap or gear, aborted the same way at a source node
+(clk_in, agg_a) within a few nanoseconds. With the netlists and sources of this lane the first 5 ns of the
+tt deck ran at both 1 ps and 2 ps: the amp moved by at most 1.8 mV and the slicer clock edges by at most
+0.6 ps, for 36% less CPU (170 against 265 CPU seconds). The lane runs at 2 ps. The bench fails on any abort
+line in the log, so a corner where the step collapses shows as a failed run, not as a pass.
 
 Deskew sweep length
 -------------------
 
-The deskew bench first measured each code on the fourth clock edge of a 1.3 ns run, about 9 CPU minutes
-a corner. The line settles fully within one period (its slowest internal edge is 37 ps at ss_hot), so
-the second edge of a 0.65 ns run gives the same delays to within 0.01 ps at tt in half the time.
+The deskew bench first measured each code on the fourth clock edge of a 1.3 ns run, about 9 CPU minutes a
+corner. The bench is now one transient over the 64 codes, from 63 down to 0, measuring the last of two clock
+edges a code (three where the upper bits change), about 2.1 CPU minutes a corner; it agrees with single-code
+runs within 0.012 ps at tt and 0.04 ps at ss_hot (deskew bench). It was still over its share of 1.6 CPU
+minutes a corner (119 to 167 CPU seconds on a loaded machine). A 2 ps maximum step moved every step by at
+most 0.02 ps and every delay by at most 0.29 ps at ss_hot, in 71 against 118 CPU seconds, and the bench runs
+at 2 ps; gear moved delays by 1.15 ps and reltol 2e-3 saved only 3%. The characterisation runs the same deck
+with one edge a code, which read at most 1.14 ps off the bench at ss_hot.
 
 Slicer with doubled wire loads
 ------------------------------
 
-With every wire load doubled the slicer took 41.5 ps to resolve 20 mV at mid-span at ss_cold, against the
-40 ps that the level search needs. The wire2 run and its table are not made yet, so this stands open.
+With every wire load doubled the first slicer took 41.5 ps to resolve 20 mV at mid-span at ss_cold, against
+the 40 ps that the level search needs. The slicer has been redrawn twice since, and the wire2 run and its
+table are not made yet, so this stands open.
 
 Bit errors at ss_cold
 ---------------------
 
-The lane made 12 errors in 127 bits at ss_cold with an eye of 181 mV and 0.69 UI at the slicer input,
-every one a 0 read as 1 and all but one on the even slicer. The bench takes the sampling phase of the
-largest opening, which lies at the late end of a flat eye, and puts the even clock 6 ps after it, about
-10 ps before the eye closes. The slicer decides a little after its clock edge, so it samples on the
-closing edge. The fix, not made yet, is to centre each slicer clock on the middle of the open window less
-the slicer's own sampling delay.
+The first lane made 12 errors in 127 bits at ss_cold with an eye of 181 mV and 0.69 UI at the slicer input,
+every one a 0 read as 1 and 11 of them on the odd slicer (lane bench). The bench set its own codes: the
+reference from 24 PRBS bits of a pre-run before the plate had settled, 7 to 14 mV below the eye centre at
+ss_cold, and the clock at the late end of a flat eye, while the slicer samples about 11.5 ps after its clock
+edge, on the closing edge. Replayed with the clocks 6 to 24 ps earlier, no bit failed. The lane bench now
+trains 16 bits on the model at its own corner and runs the transistor lane on bit 0's codes, and prints each
+slicer's sampling margins and the centring error.
 
 Deskew load nodes at the operating point
 ----------------------------------------
 
 A switched load that is off is held only by leakage, so every deskew operating point needs gmin stepping,
-and one code at ss_hot fell back to source stepping. No run needed the transient fallback. A small
-pull-down on each load node would give it a defined bias, but it changes the load weights, so it waits for
-the next sizing of the line.
+and one code at ss_hot fell back to source stepping. No run needed the transient fallback. A small pull-down
+on each load node would give it a defined bias, but it changes the load weights, so it waits for the next
+sizing of the line. The characterisation later found that every operating point of the slice needs gmin
+stepping, because the devices' thermal nodes leave the first Newton matrix singular (see Operating points
+and the thermal nodes), so the floating load nodes are not the only cause.
+
+Junction capacitance missing
+----------------------------
+
+No device of the first lane carried junction areas. The kit's cards leave asej, adej, psej and pdej at zero,
+so a 10-fin drain showed 0.11 fF of overlap instead of about 0.75 fF. Every device now carries all four from
+one rule per fin (end diffusion 54 nm, shared 34 nm, fin pitch 27 nm), and tests/test_netlists.py checks
+every device line.
+
+ref_dac size and settling
+-------------------------
+
+The first ref_dac had 228 transistors, static for most of a run, and took about 24 ns to settle a half-scale
+step at ss_cold. It is now seven binary resistor legs from 1.536 Mohm to 24 kohm, each switched by an
+inverter whose fins follow the leg's conductance, with two resistors setting the span: 28 transistors, 0.101
+to 0.892 of vdd, 4.36 mV a step at tt, steps 0.951 to 1.014 of nominal at all five corners, and a half-scale
+step settled to half a step in 16.7 ns at ss_cold and 7.6 ns at ff (block simulations).
+
+Slicer too slow with junctions
+------------------------------
+
+With junctions added the slicer took 63.6 ps to resolve 20 mV at mid span at ss_cold, 30 ps without them
+(slicer resolution deck). The junctions doubled the capacitance on the integrating, output and pmos
+injection nodes, and at mid span both input pairs carry only about 3 uA a fin at ss_cold. 13-fin clocked
+pull-downs on the integrating nodes brought it to 34.4 ps at mid span at ss_cold with ref_dac driving the
+reference, but they amplified mismatch (see below), and the slicer was redrawn.
+
+Slicer decision memory
+----------------------
+
+The slicer read 0101 alternately on a steady input at ss_cold, and its flip moved by 3.5 mV either way with
+the previous decision at tt (slicer bench). The 1-fin precharge of the integrating nodes did not finish
+within the reset and left 40 mV between them. A 2-fin equaliser and a 2-fin precharge fixed it. The
+resolution test's alternating 20 mV input had hidden it; the slicer bench now stops when the flip moves by
+more than 2 mV after a forced decision (memory_mv).
+
+Slicer mismatch amplified by the clocked pull-downs
+---------------------------------------------------
+
+With the 13-fin clocked pull-downs the slicer bench gave threshold errors of 80 to 142 mV, a raw offset
+sigma of 47 to 67 mV and 26 to 29 clipped levels. On seed 1003 at tt the pull-down pair alone moved the
+offset by +128 mV, and at ss_cold the offset of seed 1001 split into -57 mV from the latch, -69 mV from the
+pull-downs and +4 mV from the inputs. The pull-downs amplified their own mismatch. They were removed: the
+slicer now has an nmos and a pmos preamplifier, the pmos one folded onto the nmos one's output through
+14-fin devices that conduct only after it has integrated, so their offset is divided by its gain, and each
+input device is two parallel instances that draw their own offsets.
+
+Slicer offset against common mode
+---------------------------------
+
+On the slicer before the pull-downs, seed 1001 had -23 mV of offset at 0.133 V and at 0.533 V, but -10 mV at
+0.35 V (slicer bench), a change well over the 4 mV of the threshold budget. Each input pair dominated at its
+own end of the span. The pairs of the present slicer are sized so that each carries half the flip near mid
+span at tt, ss_cold and ff_cold, and the slicer bench trains level pairs at the low end, the high end, mid
+span and the 1 um levels.
+
+ref_dac kickback on the slicer
+------------------------------
+
+Driven by ref_dac instead of a 200 ohm source, the slicer's flip moved by -1.9 to +1.8 mV on the slicer
+before the pull-downs and by 3 to 5.75 mV with them (slicer bench): the DAC's output resistance passes the
+slicer's kickback to its reference. The bench measures the shift at three codes against the 200 ohm source
+and corrects each seed by it (ref_dac_kick_mv).
+
+ref_dac table from a code sweep
+-------------------------------
+
+A .dc sweep of the code gave a wrong ref_dac table at ff_cold: code 31 equal to code 30, with
+singular-matrix warnings. The slicer bench takes the table from one operating point a code.
+
+Deskew stages losing pulses
+---------------------------
+
+With the lane's drive, 3-fin deskew stages lost clock pulses at ss_hot: the loaded taps no longer reached
+the rails (deskew bench). The stages are 6 fins.
+
+Deskew load memory
+------------------
+
+Loads switched by transmission gates remember earlier edges about ten times more than plain gate loads, so a
+code's delay depends on the edges before it. The deskew bench measures the last of two edges a code, and of
+three where the upper bits change.
+
+Deskew unit switched on a running clock
+---------------------------------------
+
+A unit switched on while the clock runs dumps its charge onto the line and dropped a pulse at ss_hot (deskew
+bench). The sweep runs from code 63 down to 0, so units are switched off, not on.
+
+Deskew binary loads on one tap
+------------------------------
+
+With all binary loads on one tap the steps grew by 40% and the code 55 to 56 step was -2.9 ps (deskew
+bench): on one tap they moved the duty cycle, and the line's memory at ss turned that into delay. The binary
+loads are split over two taps, line2 and line3.
+
+Deskew last unit
+----------------
+
+The last unit's tap, line17, also drives the output stage, so the same load gave that unit a short step. Its
+loads carry 27 fins.
+
+Deskew and clock duty cycle
+---------------------------
+
+At ss_hot the deskew delay moves with the input clock's duty cycle. For a high phase 5 ps shorter or longer
+it moves by 0.36 and 0.64 ps a ps at code 32, 1.08 and 1.90 at code 56 and 1.94 and 2.20 at code 63; at
+ss_cold by up to 0.80 ps a ps, and at tt by at most 0.12 (deskew duty decks, ff not run). With a 5 ps shorter
+high phase at codes 56 and 63 the line drops the first pulse after start-up; the steady pulses pass. The
+loaded taps do not finish their short phase: at code 56 with a 73 ps high phase line16 peaks at 0.586 V of
+0.665 V, and the high phase shrinks from 71 ps at line2 to 52 ps at line16. Splitting each load gate into an
+nmos and a pmos did not help. The likely fix is to spread each unit over more taps with less load a tap,
+which means more stages and a retrim. Changing the code from 31 to 32 or back with the clock running also
+lost a pulse at 3 of 8 clock phases at ss_hot (output spacing up to 317 ps); changing only the binary bits or
+only the upper bits lost none. Both stay open and are listed in signoff/pending (deskew_duty). A lost pulse
+during training costs one word at the deser4, which the training's comparisons over many words absorb; in
+the lane's data phase the codes do not change.
+
+deser4 framing with junctions
+-----------------------------
+
+With junctions on the deser4, the framing bench found 8 wrong frames at tt and 16 at ss_cold and ss_hot,
+none at ff, over eight strobe phases with both strobe_sel values. The deser4 has been redrawn (154 devices): the
+strobe is latched on clk's rising edge, or taken straight from strobe_in when strobe_sel is 1, then sampled
+on the falling edge by a slow 1-fin copy of clk, which gives the odd deser4 set-up when its clock is 39 ps
+early; the frame stage opens on clk itself; the shift register samples on the falling edge, half a cycle
+after the slicer decides, which also removes the race of the first shift latch. The framing bench now drives
+two deser4 pairs, each odd one with its own even one as in the lane (one even driving both gave 8 errors at
+ss_hot), with the odd skew at -39 and +39 ps: 0 framing errors at all five corners, with outputs settled
+within 366 to 427 ps of the strobe and at least 117 ps of hold (framing bench). The deskew bench's stand-in
+for the deser4 clock pin loaded the line 0.27 ps away from the new cell at ss_hot and was redrawn to match
+within 0.003 ps.
+
+Swapped deskew bit fault
+------------------------
+
+The planted deskew fault first swapped code bits c2 and c3; at ss_hot that dropped a clock pulse and the
+deskew bench gave no value, which fails for another reason than the fault. The patch swaps c0 and c1, so
+code 2 adds less delay than code 1.
+
+Forwarded clock latch at the operating point
+--------------------------------------------
+
+The odd retiming latch of the forwarded clock's tx_mux2 is bistable while the clock source is low, and gmin
+stepping and source stepping chose opposite states, which flipped the receive dividers' phase
+(characterisation). benches/stimulus.py pins that latch to what a running clock leaves in it, beside the
+divider states.
+
+Forwarded plate from its operating point
+----------------------------------------
+
+From its operating point with settle low, the forwarded plate sat between 0.348 and 0.637 V and never
+crossed clk_rx's trip point, so no receive clock came (characterisation path deck). With settle high the
+receive clocks took about 2 ns and the dividers came up a source period late. A short settle-high run of the
+clock group gives the plate's balanced level, and the decks start the plate there.
+
+Operating points and the thermal nodes
+--------------------------------------
+
+Every operating point needed gmin stepping, because the devices' thermal nodes leave the first Newton matrix
+singular (characterisation). Source stepping from the start takes a quarter of the iterations, so the
+characterisation decks use it and run again with gmin stepping where it fails.
+
+Transmit dividers' start state
+------------------------------
+
+With every divider starting at 0, the first transmit word came out late (characterisation). The transmit
+dividers start at 1.
+
+Plate step artefacts
+--------------------
+
+Equal segments gave plate steps 2% apart, because enable changes fell inside the measuring window
+(characterisation plate deck). The enables now change at fixed times outside it.
+
+deser4 set-up read too early
+----------------------------
+
+With strobe_sel 1 the frame passes through three one-fin latches in 70 to 90 ps, and the characterisation
+read the deser4 outputs before they had settled. It reads them later.
+
+rx_amp feedthrough above 60 GHz
+-------------------------------
+
+rx_amp's AC response has a non-inverting feedthrough above 60 GHz that a two-pole fit cannot follow
+(characterisation). The fit stops where the gain has fallen to half its DC value.
+
+Slow slicer decisions read too early
+------------------------------------
+
+The characterisation read the slicer's output too early and misread slow decisions near the threshold. It
+reads later.
+
+Model stepping stalled at a UI boundary
+---------------------------------------
+
+The model's stepping stalled at a UI boundary, where a floor of a floating-point quotient gave back the
+present step. The next step is now searched over the present and the next UI and must lie a tolerance past
+the present time.
+
+Unary minus before a power
+--------------------------
+
+In SystemVerilog a unary minus binds tighter than ``**``, so ``-s**4`` is ``(-s)**4`` and lost its sign. The
+model holds no such expression now.
+
+Verilator $sscanf on partial matches
+------------------------------------
+
+Verilator's $sscanf returns -1 on a partial match, so the parameter reader could not tell a garbled line
+from a good one. model_pkg has its own tokeniser.
+
+Model speed
+-----------
+
+The model first ran 62 ns of simulated time a CPU second. Chains of combinational real expressions re-ran
+about six times a step, and 64 waiting coroutines cost their scheduling. Stepping in two clocked phases a
+femtosecond apart with static blocks brought it to 388 ns a CPU second alone and 165 to 300 with the logic,
+so a cold training cost about 50 CPU seconds and the logic bench 15.4 CPU minutes against its share of 3.
+Verilator's timing scheduler still ran one timed process per block per bit; one process that steps the
+analog state of all 16 bits in a loop each model step gave 794 ns a CPU second with the logic (10 CPU
+seconds a training at tt), with the same codes, trace and figures at every corner tried and the same
+replay waveform to the last digit. Verilator compiles its C++ at -Os by default; -O2 took the training to 8
+CPU seconds.
+
+Model step size and rx_amp's curve
+----------------------------------
+
+The model's rx_amp output moved by about 1 mV with the step size, from the bends of its DC transfer curve.
+The poles are stepped through each corner of the curve; from 8 to 64 steps a UI the waveform now changes by
+0.013 mV and stays within 0.02 mV of an exact integration over 9 ns (model_check_tb).
+
+PRBS during settle
+------------------
+
+PRBS sent while settle is high leaves the plate about 55 mV off its mean at release (model). WAKE sends 1010
+during settle, as the architecture says (architecture, Training and modes).
+
+Forked processes in the model
+-----------------------------
+
+Processes forked for each clock edge in the model shared their locals. Their locals are automatic.
+
+Level search reading edges as levels
+------------------------------------
+
+The level search counted bit edges and crosstalk as levels and moved bit 0's reference by 2.5 codes (logic
+on the model). Each lane now classifies the pattern's runs at code 64 and counts only samples inside each
+run; a level is high where at most an eighth of the high samples read 0, and low where more than an eighth
+of the low samples read 1. A search step measures 12 words.
+
+Frame flicker during STEER
+--------------------------
+
+At STEER's default deskew code a bit's frame can flicker, which wiped out the classification of the runs and
+flagged out_of_range falsely (logic on the model). A bit that cannot see the runs retries once on the other
+strobe phase.
+
+Spurious deskew window
+----------------------
+
+DESKEW picked a pass window one code wide (logic on the model). It takes the longest run of codes where both
+slicers pass and centres each slicer on its own window around that run.
+
+Strobe choice across two bad clusters
+-------------------------------------
+
+The strobe_sel choice merged two clusters of bad codes into one window (logic on the model). A frame jump
+now ends a window in that phase's sweep, and the phase with the longer best window wins.
+
+Logic area
+----------
+
+rx_logic first took about 115,000 cells in Yosys. It finds the deskew windows as the codes go by, and the
+registers read the lanes directly: about 57,000 cells (tb/synth.sh).
+
+Word-rate logic depth
+---------------------
+
+The word-rate logic was 1.4 ns deep against a 1.25 ns word. Each word is now two steps, every lane has its
+own copy of the command, counters count down, adders are split and the multiply is registered. A timing
+estimate (Yosys to the ASAP7 RVT slow library, OpenROAD repair, no placement) left -0.4 ps on rx_lane, +1 ps
+on rx_engine and +82 ps on tx_lane at 625 ps, so rx_lane is open until the flow.
+
+Register reads a cycle late
+---------------------------
+
+Under Verilator the bench's register reads returned the previous value. The bench now drives the register
+port on falling edges of ctl_clk, and the logic samples on rising edges.
+
+Constructs Icarus rejects
+-------------------------
+
+Icarus Verilog rejected ``inside``, packed-array parameters, ternaries on enumerations and a variable index
+into an array of packed structures, so the reset test could not compile the logic. They are rewritten.
+
+Register without reset
+----------------------
+
+product_q had no reset, which tb/synth.sh reported. It has one.
+
+ctl_clk domain on the raw reset
+-------------------------------
+
+The ctl_clk domain was reset by the raw reset input. It goes through a reset synchroniser, and each lane has
+its own reset stage.
+
+out_of_range at 20 um
+---------------------
+
+At 20 um, bits 11, 12 and 14 ended without out_of_range (logic bench case offset20um). The inner-to-best
+separation ratio there is 0.741 by geometry and was measured at 0.740 to 0.754, against a threshold of
+exactly 0.75 with the searches' spread of about 0.007 either way. The ratio register resets to 196/256
+(0.766), which flags from about 17 um; 15 um (0.815) stays unflagged.
+
+Slicer resolution with the double-tail comparator
+-------------------------------------------------
+
+The double-tail slicer that meets the threshold error resolves 20 mV in 48.5 and 42.2 ps at 0.2 and 0.8 of
+vdd at tt, 63.2 and 55.0 at ss_cold, 67.6 and 58.0 at ss_hot, against 40 ps; ff meets it (36.5 and 39.5 ps at
+0.2 of vdd; lane bench's slicer check, char_slicer.sp). Its four stages are each slowed by junction
+capacitance: at ss_hot the clock inverter takes about 12 ps, the preamplifier's fall nodes cross at about
+30 ps, since near mid span its near-threshold input devices must swing them about 0.3 V, the latch about
+15 ps more and the SR latch 16 to 18 ps. Attempts, each on the slicer resolution deck: resizing the latch,
+SR latch and injectors moved it by 2 ps or less; slvt input pairs gained 3 ps at mid span; slvt on every
+device gave 48 ps at mid span and 62 at 0.1 of vdd; a complementary StrongARM with folds gave 39 to 49 ps
+only while reset left its x nodes partly discharged (decision memory) and 58 to 69 ps with clean resets; the
+StrongARM with 13-fin clocked pull-downs met 40 ps but failed the threshold error by a factor of 7 to 12.
+The slice keeps the slicer that meets the threshold error, and the two resolution rows stay pending with
+these figures. In the lane the inputs are far larger than 20 mV (sampling margins above 80 mV) and the
+deser4 samples half a cycle after the slicer's clock edge.
+
+Slicer latch at ss_hot
+----------------------
+
+With a 1-fin latch nmos the double-tail slicer took 122 ps to regenerate 2 mV at ss_hot, so a decision near
+the flip point set q 94 to 148 ps after the clock edge, after the clock had fallen, and the slicer bench found
+no single flip point (it stopped with "the flip moves beyond 4 mV"). 3 fins bring 2 mV to 79 ps, at a cost of
+1.7 ps at 20 mV. 130 to 184 decisions a run within a few mV of the flip still change after the clock falls at
+ss_cold and ss_hot (slicer bench, changed_decisions); they are counted and printed.
+
+Slicer bench reading q after the clock fell
+-------------------------------------------
+
+The slicer bench read q 92 to 104 ps into the cycle, after the clock had fallen, so a decision that flipped
+while the clock fell was counted as a clean one. It now reads q over the high phase and counts separately the
+decisions whose side at the next rising edge, which the deser4 takes, differs.
+
+ref_dac settling deck at ss_hot
+-------------------------------
+
+With the double-tail slicer as its load, the characterisation's ref_dac step deck stopped at 12.3 ns with
+"timestep too small" on a code inverter at ss_hot, at a 200 ps maximum step (lane bench's
+characterisation). The slow settling had let the solver take long steps; at 100 and 50 ps it ran, and the
+deck uses 50 ps (2.9 CPU seconds).
+
+Plate mid level wandering with PRBS7
+------------------------------------
+
+With rx_amp's R1, R2 and Rf at 1, 1.15 and 1 Mohm the plate's mid level moved 6.5 mV at ff_hot and 5.5 mV
+at ff_cold over the compared bits against 5 mV, 4.8 mV at tt and 0.7 mV at ss_cold (lane bench). The mid
+level in 32-bit windows rose and fell by 3 to 4 mV with the PRBS7 content, the same from both idle states
+and in the front-end deck: it was the pattern's low-frequency content through the plate's time constant,
+not the settle release, and the -20% resistors at ff shorten that time constant. With all three resistors
+doubled (2, 2.3 and 2 Mohm, the gain unchanged) the front-end deck's drift at ff_hot fell to 3.6 mV; tripled
+gave 3.4 mV.
+
+ref_dac table check in the model
+--------------------------------
+
+The model stopped with a fatal assertion when the characterised ref_dac table was not monotonic, so the
+planted inverted-MSB ref_dac crashed the model instead of leaving bits flagged. The check now warns, the level
+search runs on the table as characterised, and with a hand-made table whose halves are swapped
+(tests/cases/model_params_dac_msb_inverted.txt) training ends failed at 7 us with all 16 bits flagged.
+
+Synthesis time in the logic bench
+---------------------------------
+
+Yosys's synth took 99 to 132 CPU seconds of the logic bench's 3 CPU minutes, mostly in its optimisation
+loops and abc. The bench maps both tops to generic gates with opt_dff, which keeps the flops' resets and
+enables for the flop rule, without those loops: 29 CPU seconds for rx_logic and 2.3 for tx_logic. A scratch
+module with a flop without reset, a latch and a synchronous-reset flop was caught all three ways.
+
+Even and odd clocks off the model's spacing at ss
+-------------------------------------------------
+
+In the transistor lane at ss_hot the odd slicer clock rose 67.8 ps after the even one, while the model, for
+the codes it had trained (17 and 16), put it 80.2 ps after; at ss_cold 68.0 against 75.8 ps and at tt 76.2
+against 77.3 (lane bench, clock edges of lane.txt against the characterised tables). The even slicer sampled
+9.2 ps late of its eye's centre and the odd one 3.4 ps early at ss_hot, within the 10 ps centring row. The
+deskew line's delay moves with its input's high phase, and the even line takes rx_clk and the odd rx_clkb,
+whose high phases at ss_hot were 82.8 and 74.3 ps (path deck of the characterisation), so the
+characterisation now sweeps the line twice, each on the high phase its input has, and the model keeps a
+table for each line (deskew_ps, deskew_odd_ps). With those tables the model's spacing at the trained codes
+moved by only 1.4 ps, and the wrong way: at the low codes that training picks the line's duty dependence is
+small. The one-edge-a-code sweep also dips by up to 2.3 ps at code 56 at ss_hot (the bench's two edges a
+code stay monotonic), so the model now warns on a dip and uses the table as measured.
+
+clk_rx's settle level
+---------------------
+
+The lane's rx_clk stayed high 63 to 68 ps of its 156.25 ps period at ss_hot over the whole 9 ns run, against
+80 ps with clk_rx's settle held low, and its odd slicer clock rose 67.8 ps after the even one against 81 ps
+(the ss_hot lane deck cut to 9 ns, with and without settle on clk_group). clk_rx's settle ties the forwarded
+plate to a replica of its amplifier, about 18 mV above the level at which the running clock balances it
+(340 against 321 mV), and after release the plate returns through its 2.7 Mohm feedback resistor over far
+longer than the run. With the per-line deskew tables and the 80-fin clk_buf the lane's sampling was 12.7 ps
+off centre at ss_hot against the 10 ps row (lane bench), and the model, whose clock path is characterised
+with settle low, did not see it. The forwarded clock runs from reset, so its receiver needs settle only when
+the clock starts: rx_logic now drives clk_rx's settle from its own output, clk_settle_o, high with settle in
+the first WAKE after reset only, and the lane bench, which stands for a wake on a running clock, holds it
+low. The training bench fails if clk_settle rises twice after one reset or without settle.
+
+Model decisions after the clock's fall
+--------------------------------------
+
+With the parameter files characterised on the double-tail slicer (clock-to-q 48.6 ps at tt), 19 of the 21
+logic bench cases stopped at the slicer model's assertion that a decision comes before its clock's falling
+edge: at 4 model steps a UI a decision is quantised to 19.5 ps. The logic bench now runs every case at 8
+steps a UI, as the model and lane benches do.
+
+Steering at the 8.75 um tie
+---------------------------
+
+At the binding 8.75 um offset the centre position and position 2 overlap the receive plate equally, and PARK
+gave a tie to the centre when the two summed separations were within 4 codes. On the parameter files
+characterised on the double-tail slicer, bit 14 measured 120 codes at position 2 against 114 at the centre
+(its high levels 96 and 96 against 94 and 92) and steered to position 2 in 13 tt cases of the logic bench.
+A level's threshold error may reach 12 mV, about three DAC steps, so two steps a slicer was tighter than
+the level search can resolve; the tie is now four steps a slicer (8 codes in the sum).
+

@@ -1,9 +1,14 @@
 Design review
 =============
 
-The plan was reviewed against the specification by reading and arithmetic before any circuit was drawn.
-The table keeps each failing case found, the fix taken into the plan and the test or run that covers it.
-The last column says whether that test runs now or which later part brings it.
+The architecture was reviewed against the specification by reading and arithmetic before any circuit was
+drawn, and reviewed again after the first transistor lane. The tables keep each failing case found, the fix
+taken and the test or run that covers it. The last column names the test as it stands in the tree and says
+what it checks, or which later part brings it; results are in the README. A row is named with its bench
+(``lane.prbs_corners``); the rows are those of signoff/domcap.toml and the limits file it includes. Logic
+bench cases are those of ``cases()`` in benches/logic.py, run by tb/train_tb.sv on the model. Every trained
+case must end with the expected steering and flags, then run 64 words of data error-free, go idle, wake warm
+within 32 words with no sideband update in the path, and take codes written with override.
 
 .. list-table::
    :header-rows: 1
@@ -19,87 +24,108 @@ The last column says whether that test runs now or which later part brings it.
        code lands between two windows, so a few ps of skew picks the window one UI off. Both per-slicer
        PRBS7 checkers still pass and ALIGN then fails on an open eye.
      - blocking
-     - The odd window is the one whose centre delay is nearest the even code's delay, the even window is
-       chosen so that such a partner exists, and VERIFY checks the rebuilt serial stream.
-     - Logic bench cases at -20, -5, +5 and +20 ps of even-to-odd skew (comes with the logic). The lane
-       bench applies the same rule to its first-cut codes now.
+     - DESKEW takes the longest run of codes where both slicers pass and centres each slicer on its own
+       window around that run, and VERIFY checks the rebuilt serial stream with one checker.
+     - Logic bench cases odd_skew-20ps, odd_skew-5ps, odd_skew+5ps and odd_skew+20ps: the odd slicer of
+       bits 1 to 15 sits that far from its even one, and each case must train and run error-free
+       (``logic.logic_bench``). tests/test_logic_bench.py checks how the skewed files are made.
    * - R2
      - With rx_amp gain of 1.5 to 2.5 the trained levels sit near the rails, where the slicer input pair
        has no drive and its offset moves far more than budgeted.
      - blocking
      - rx_amp gain 0.8 to 1.3 and within 10% of linear over 200 mV either side of its trip point. The
-       slicer has complementary input pairs and resolves 20 mV in 40 ps from 0.2 to 0.8 of vdd.
-     - Lane bench rows rx_amp_gain_min, rx_amp_gain_max, rx_amp_linearity, slicer_resolve_low and
-       slicer_resolve_high (now).
-       threshold_error comes with the slicer bench.
+       slicer has nmos and pmos input pairs. The model takes rx_amp's measured DC transfer curve.
+     - ``lane.rx_amp_gain_min``, ``lane.rx_amp_gain_max`` and ``lane.rx_amp_linearity`` (deck
+       benches/char_rx_amp.sp); ``lane.slicer_resolve_low`` and ``lane.slicer_resolve_high`` (deck
+       benches/char_slicer.sp, 20 mV at 0.2 and 0.8 of vdd); ``slicer.threshold_error``. Resolution over
+       the span with ref_dac driving the reference comes with the plate geometry and wire loads (L7).
    * - R3
      - The plate starts half a swing away from its balanced mean and decays with a 5.5 to 10 ns time
        constant, so the first PRBS bits are sliced off centre.
      - blocking
-     - rx_amp and clk_rx shunt their feedback resistor while settle is high. The lane preamble and WAKE
-       send the level pattern with settle high for 32 bits.
-     - Lane bench row baseline_drift (under 5 mV over the compared bits) and the PRBS rows (now). The
-       drift is 1.2 mV at tt but 6.0 to 8.0 mV at ss_cold, ss_hot and ff_cold, so that row is pending.
+     - While settle is high, rx_amp shunts its R_f with about 8 kohm and clk_rx ties its plate to a
+       replica biased at the trip point. WAKE and the lane preamble send 1010 with settle high.
+     - ``lane.baseline_drift``: the drift of the plate's mid level over the 127 compared bits, the worse
+       of the lane deck and the front-end deck in benches/lane.py; ``lane.prbs_tt`` and
+       ``lane.prbs_corners``.
    * - R4
      - Each deser4 retimed the shared strobe with its own clock, so over half the code range the odd
        group framed the wrong pair of bits and no word slip could find the marker.
      - blocking
      - The even deser4 retimes the strobe on the phase that strobe_sel selects, and the odd deser4 takes
        the even one's retimed strobe half a cycle later.
-     - Framing bench row deser4_framing (now). Logic bench cases with both strobe phases come with the
-       logic.
+     - ``framing.deser4_framing``: wrong frames over eight strobe phases across a clock period with both
+       strobe_sel values, odd clock leading and lagging by 20 ps (benches/deser4_framing.sp). Every
+       trained logic bench case sweeps the codes with both strobe phases.
    * - R5
      - A 1.6 ps step at ff with an ss/ff delay ratio of 2.5 gives a 4.0 ps mean step at ss, and ideal load
        capacitors add the passive spread on top.
      - blocking
      - Loads of fin gate capacitance, thermometer-coded upper bits, and the ss/ff ratio measured at the
        four extreme corners before the sizes were fixed.
-     - deskew_step, deskew_range and deskew_monotonic on the deskew bench (now, at every corner).
+     - ``deskew.deskew_step``, ``deskew.deskew_range`` and ``deskew.deskew_monotonic`` at every corner
+       (benches/deskew.sp, 64 codes in one transient). The fault tests/faults/deskew_swapped_bit.patch must
+       fail ``deskew_monotonic``.
    * - R6
      - With the forwarded clock missing, a sequencer running on it stops and the group hangs unflagged.
      - blocking
-     - Sequencer, time-outs and registers run on ctl_clk and flag no_clock from a count of forwarded
-       edges.
-     - Logic bench case with the forwarded clock absent (comes with the logic).
+     - Sequencer, time-outs and registers run on ctl_clk; rx_logic counts a forwarded-clock tap on ctl_clk
+       and flags no_clock under 8 of the 16 expected edges in 320 ns. tx_logic sends the forwarded clock
+       from its reset release.
+     - Logic bench case no_clock: the forwarded clock never reaches the receiver; training must fail,
+       no_clock must be set within the WAKE time-out, and the registers must read back afterwards. The
+       fault tests/faults/stage_timeout.patch must fail ``logic.logic_bench`` through this case.
    * - R7
      - An out_of_range ratio of 0.71 flags only beyond 26 um, and neighbours sending the level pattern in
        phase push the flag out to about 40 um.
      - major
-     - Ratio 0.75, and STEER runs two passes with alternate plates held still.
-     - Logic bench cases at 20, 30 and 45 um with the 8.75 um case unflagged (comes with the logic).
+     - STEER runs two passes with alternate plates held still. The ratio register resets to 196/256
+       (0.766), above 0.75 by more than the searches' spread, so bits flag from about 17 um (see the
+       design note on the 20 um offset).
+     - Logic bench cases offset20um, offset30um and offset45um: steering 2 and out_of_range on every bit,
+       ending trained or failed but never hung; case binding at 8.75 um: steering 1 and no flag. The 45 um
+       plate is measured at its mirror, -45 um (tb/logic_params.py).
    * - R8
      - A binary search gives 0 to 1 step below each level and rounding adds half a step, so with a
        full-supply DAC the threshold error reached 13.6 mV.
      - blocking
-     - ref_dac spans 0.2 to 0.8 of vdd, and each level is taken half a step above its flip code.
-     - threshold_error over 20 seeds (comes with the slicer bench).
+     - ref_dac spans part of the supply (0.2 to 0.8 of vdd, since widened to 0.1 to 0.9 by V4), and each
+       level is taken half a step above its flip code, so quantisation is one step.
+     - ``slicer.threshold_error`` over 20 seeds of 10 mV a device, trained with the logic's rule
+       (measure/level_search.py) on four level pairs: low end, high end, mid span and the 1 um gap.
+       tests/test_level_search.py.
    * - R9
      - The timing budget took one-sided errors once from a two-sided eye.
      - major
      - Budget per side of the eye centre, with the eye-closing terms named.
-     - eye_width_slow on the lane bench (now, 0.69 UI at ss_cold and 0.70 UI at ss_hot).
+     - ``lane.eye_width_slow`` at ss_cold and ss_hot; ``lane.centring_error``. The model's eye breakdown
+       comes with the link budget and the datasheet.
    * - R10
      - PARK left no time for the 16-word sideband, so the first deskew codes were measured at the old
        steering position.
      - major
      - 32 words after every steering change and after PARK.
-     - Logic bench check on the first DESKEW measurement (comes with the logic).
+     - Every trained logic bench case fails if the first DESKEW measurement comes before PARK's sideband
+       update is applied at the transmitter, or if the transmitter's steering then differs from the
+       parked codes (tb/train_tb.sv).
    * - R11
      - The warm wake estimate left out the sideband.
      - minor
-     - Warm wake is counted from the wake command at the transmitting slice.
-     - warm_wake on the model (comes with the model).
+     - Warm wake is counted from the wake command at the transmitting slice; the receiver leaves IDLE on
+       the marker.
+     - ``model.warm_wake`` at every corner. Every trained logic bench case fails if a sideband update
+       reaches the transmitter between the wake and the first error-free word, or the wake takes more than
+       32 words.
    * - R12
      - An inverted ref_dac MSB changes no stage's word count, so cold_training would not move.
      - major
-     - cold_training counts to the last bit passing VERIFY and has no value when a bit ends flagged.
-     - Fault entry for the inverted ref_dac MSB (comes with the model).
+     - cold_training counts to the end of VERIFY and has no value when a bit ends flagged.
+     - The fault tests/faults/ref_dac_msb_inverted.patch must fail ``model.cold_training``.
 
 Second review
 -------------
 
-A second reading of the plan found four more cases. None of them is shown by a row at the binding
-geometry, so each is kept with the part that will show it. The first was also simulated on the blocks.
+A second reading of the architecture found four more cases.
 
 .. list-table::
    :header-rows: 1
@@ -111,33 +137,220 @@ geometry, so each is kept with the part that will show it. The first was also si
      - Fix
      - Covered by
    * - S1
-     - At the nominal 1 um gap, ff and no offset the plate swings about 400 mV, so with a gain of 1.3 the
-       levels pass the DAC's 0.2 to 0.8 span and both level searches clip. The slicer offset then stays
-       in the threshold.
-     - major
-     - Gain and DAC span are to be sized for the 1 um gap at ff plus slicer offset.
-     - Shown on the schematic at ff_cold with a 1 um gap and no offset: the plate swings 402 mV at
-       position 1, rx_amp has a gain of 1.06 about a trip point of 0.351 V, so the low level lies near
-       0.139 V, below the DAC's lowest code (0.147 V) before any slicer offset. Open. A 1 um training case
-       with seeded offsets comes with the model and the slicer bench.
+     - At the nominal 1 um gap, ff and no offset the plate swings about 400 mV, so the low level lies
+       below the lowest reference code, both level searches clip and the slicer offset stays in the
+       threshold. On the schematic at ff_cold the plate swung 402 mV and the low level lay near 0.139 V,
+       below the first ref_dac's lowest code (0.147 V).
+     - blocking
+     - ref_dac spans 0.1 to 0.9 of vdd, and rx_amp's gain of 1.02 to 1.08 stays under the 1.12 that this
+       span allows with three sigma of slicer offset (V4).
+     - Slicer bench case gap_1um (levels at 0.14 and 0.56 of 0.735 V, part of
+       ``slicer.threshold_error``); ``model.gap1um_training``: bits flagged after training at 1 um and no
+       offset; logic bench case gap1um.
    * - S2
      - The safe strobe_sel phase depends on the code's delay, which the logic does not know, and the
        delay of one code differs by about half a clock period between ss and ff.
      - major
-     - DESKEW sweeps the codes with each strobe_sel, finds where the frame jumps by a clock cycle and
-       keeps the phase whose jump is absent or farthest from the trained code.
-     - Logic bench with jitter at ss and ff (comes with the logic). The framing bench shows that a safe
-       phase exists at each swept delay.
+     - DESKEW sweeps the codes with each strobe_sel; a frame jump ends a pass window, and the phase with
+       the longer best window is kept.
+     - Logic bench cases jitter_ss_cold and jitter_ff_hot: parameters from ss_cold and ff_hot with 10 ps
+       peak to peak on every forwarded-clock and strobe edge; ``framing.deser4_framing``.
    * - S3
      - A bit whose deskew window is cut off at code 0 takes the next window and can find the marker at a
        slip one word away from the other bits, while VERIFY still passes bit by bit.
      - major
-     - After the slip is found, one distinct word on all bits places the early bits a word later.
-     - Logic bench over all 16 divider phases with unequal skews (comes with the logic).
+     - After the slip is found, one sync word goes out on all bits at once, and bits that see it a word
+       early wait a word.
+     - The 16 trained logic bench cases together cover all 16 start states of the transmit and receive
+       dividers, with the per-bit skews of the parameter files; tests/test_logic_bench.py checks that they
+       do.
    * - S4
      - The receiver enters IDLE before the transmitter has seen the idle command, so scrambled data can
        imitate the wake marker.
      - major
-     - The marker detector arms only after several consecutive level-pattern words.
-     - Logic bench case with the marker's value sent as scrambled data after the idle command (comes
-       with the logic).
+     - The marker detector arms only after 4 consecutive level-pattern words.
+     - Logic bench case marker_data: the data sent after the idle command scrambles to the marker's value;
+       the case fails if the receiver leaves IDLE or shows valid data there.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a designer would, and its tt and ss_cold runs were repeated, replayed
+and rerun under other solver settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane bench set its own codes. The reference came from 24 PRBS bits of a pre-run before the
+       plate settled, 40 mV below the eye centre at tt and 7 to 14 mV at ss_cold. At ss_cold the clock sat
+       at the late end of a flat eye and the slicer samples about 11.5 ps after its edge: 12 errors, 11 on
+       the odd slicer, each a 0 read as 1.
+     - blocking
+     - The lane bench trains 16 bits on the model at its own corner and runs the transistor lane on bit
+       0's codes; levels are searched on the level pattern after settle.
+     - ``lane.prbs_tt`` and ``lane.prbs_corners`` on the logic's codes; the lane prints each slicer's
+       sampling margins (``even_margin_mv``, ``even_early_ui``, ``even_late_ui`` and the odd ones) and
+       ``lane.centring_error``.
+   * - L2
+     - Settle did not converge: about 2 ns through 25 kohm and a 1-fin switch at ss, so 32 bits were 1.3
+       time constants, and the plate was released 31 mV off its mean at ss_cold (drift 8.0 mV) and 14 mV
+       off at tt. The transmitter's undefined idle state set the sign.
+     - blocking
+     - About 8 kohm through a 4-fin transmission gate, 1010 during settle, a release ramped over about
+       1 ns, and the transmitter idles with every segment low.
+     - ``lane.baseline_drift``: the lane deck starts from idle low and releases at a bit boundary, the
+       front-end deck starts from idle high and releases mid-bit, and the row takes the worse.
+       benches/crossed.py runs the front end at the crossed corners, outside CI.
+   * - L3
+     - No device had junction areas; the kit's cards leave asej, adej, psej and pdej at zero, so a 10-fin
+       drain showed 0.11 fF instead of about 0.75 fF.
+     - blocking
+     - Every device carries its junction geometry from one rule per fin (end diffusion 54 nm, shared
+       34 nm).
+     - tests/test_netlists.py: every device line in netlist/ and benches/ has all four, sized by its fins
+       and by end or shared diffusion; tests/test_characterise_decks.py for the generated decks.
+   * - L4
+     - The deskew bench drove the line with a 6 to 10 ps edge and 20 fins of load, against 27 to 45 ps
+       and 36 fins in the lane. With the lane's drive the code 7 to 8 step was 3.7 ps at tt and 6.1 ps at
+       ss_hot, while the bench reported 1.3 and 2.1 ps.
+     - blocking
+     - The bench drives through clk_buf and a spine segment and loads with a slicer and the deser4 clock
+       input; the line was retrimmed.
+     - ``deskew.deskew_step``, ``deskew.deskew_range`` and ``deskew.deskew_monotonic`` at every corner.
+   * - L5
+     - The eye rows ignore the reference and the sampling instants: at ss_cold they passed (181 mV,
+       0.69 UI) while 12 bits failed.
+     - major
+     - Per-slicer sampling margins and centring error (measure/margins.py).
+     - ``lane.centring_error``; the margins are printed figures without a row of their own.
+       tests/test_margins.py.
+   * - L6
+     - The deser4's first shift latch closed on ckb2 about 14 ps after the clock pin, while the slicer on
+       the same edge changes its output at 10 to 13 ps; at ff_cold the latch's node came within 0.1 V of
+       its trip. The framing bench drove d 35 ps late and swept only 20 ps of odd skew, where the codes
+       allow 39.
+     - major
+     - The latch closes before the slicer can resolve, or the data is retimed; framing is checked with a
+       transistor slicer driving the deser4.
+     - Comes with the plate geometry and wire loads: the framing bench at ff_cold driven by a slicer, over
+       wider sweeps. benches/deser4_framing.sp still drives d from a source.
+   * - L7
+     - Slicer resolution was measured only at 0.2 and 0.8 of vdd with a 200 ohm reference, not at the
+       lane's common mode with ref_dac driving the reference; with doubled wire loads it took 41.5 ps at
+       mid-span at ss_cold.
+     - major
+     - Resolution swept over the span, reference from ref_dac.
+     - Comes with the plate geometry and wire loads. ``lane.slicer_resolve_low`` and
+       ``lane.slicer_resolve_high`` still use a 200 ohm reference.
+   * - L8
+     - The transmit clocks carried 0.15 fF of wire each while the receive spine carries 128 fF a net, so
+       the transmit distribution, about 0.005 pJ/bit, and the far bit's timing were missing.
+     - major
+     - A transmit spine like the receive spine.
+     - Comes with the plate geometry and wire loads: ``lane.energy`` and the PRBS rows with the spine.
+   * - L9
+     - The lane's operating point was not unique: with the sparse solver 136 nets (latch states) started
+       in the other state, the plate sat 200 mV lower and 5 bits differed.
+     - major
+     - Every latch's storage node is pinned with .ic.
+     - benches/lane.py pins the slicer, deser4 and transmit latches, and benches/stimulus.py the dividers
+       and the forwarded clock's latch; a run whose log reports an .ic on a missing node fails. The tt transistor lane deck of the lane
+       bench, run again with the sparse solver in place of KLU, received the same 192 bits (0 differ) and
+       its plate stayed within 0.6 uV of the KLU run (731 CPU seconds).
+   * - L10
+     - ``make lane`` failed on a fresh clone: signoff sim exited non-zero because model_eye_agreement had
+       no value, and the eye plot needed matplotlib, which only .ci/run installed. It took 28 minutes and
+       33 CPU minutes at tt.
+     - major
+     - ``make`` builds its own Python environment and the model before the lane; the lane runs no
+       pre-run.
+     - ``make lane`` on a fresh clone. ``signoff sim`` exits non-zero while any row at tt is missed,
+       pending ones too, so the target goes on to the eye plot, which fails if the bench wrote no eye.
+   * - L11
+     - The lane cost about 5.3 CPU seconds a bit: about 8 us a BSIM-CMG evaluation over 1,780
+       transistors at a 1 ps step, and every larger maximum step aborted. CI took 46 minutes on 8 cores.
+       The ref_dac's 456 static transistors took about a quarter of the evaluations.
+     - major
+     - A CPU budget for every bench (architecture, Verification), no pre-run, a short preamble and
+       flush, a ref_dac of 28 transistors, and every bench printing its CPU time.
+     - ``cpu_minutes`` printed by the lane, model, slicer and logic benches, and ngspice's own CPU time
+       (rusage totalcputime, printed as "Total elapsed time") at the end of the deskew and framing decks.
+       The lane's transistor deck takes 3.0 to 3.4 CPU seconds a bit at the five corners; each bench's
+       CPU minutes a corner are in the README's Results.
+   * - L12
+     - lane.py's own measurements had no tests; swapping the per-bit and shared arguments of the energy
+       call gave 0.146 pJ/bit, which still passed, and the median clock phase landed half a UI off when
+       the edge sat at the fold.
+     - minor
+     - Moved into measure/ with tests; a circular mean for a phase.
+     - tests/test_energy.py (each supply taken its own way), tests/test_lane_measures.py,
+       tests/test_eye.py, tests/test_margins.py and tests/test_characterise_edges.py (steady phase).
+   * - L13
+     - The neighbour plate capacitance did not follow cap_scale while the plate's own did, so crosstalk
+       at ss was about 11% low.
+     - minor
+     - Scaled with cap_scale.
+     - Comes with the plate geometry and wire loads; netlist/plate_pair.sp still holds 3 fF unscaled.
+   * - L14
+     - The documents put the ss_cold errors on the even slicer (they fall on the odd), said that clk_rx
+       shunts its R_f (it ties the plate to a replica), and gave figures with no run behind them.
+     - minor
+     - Corrected, each figure naming its run.
+     - Reading doc/design_notes.rst and README.md.
+
+Review of the revised architecture
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - STEER gave a search step about 6 words (7.6 ns), while ref_dac took about 24 ns to settle a
+       half-scale step at ss_cold. A level is then read up to 14 codes off, the search goes to the wrong
+       half and the threshold moves by up to 29 mV. A model with a static DAC table would pass.
+     - blocking
+     - The search waits a register's count of words after each step (16 words, 20 ns, at reset); ref_dac
+       was redrawn with resistor legs; the model's ref_dac follows its measured first-order step.
+     - ``model.dac_settling``: the search wait less the characterised half-scale settling time, at every
+       corner; ``slicer.threshold_error``.
+   * - V2
+     - A model stepped three or four times a UI cannot centre a slicer to 5 ps: a slicer read at a step
+       treats 6 to 19 codes as one instant. Taking the resolution time as the sampling delay is also wrong.
+     - blocking
+     - The model slicer samples at a real-valued instant between steps, weighted over the measured
+       aperture, delayed by the data-edge time at which the transistor slicer's decision flips.
+     - ``lane.centring_error`` (under 10 ps) on the transistor lane with the logic's codes;
+       ``lane.model_eye_agreement``.
+   * - V3
+     - An 8 kohm settle path on 1010 droops about 16 mV within each bit at ff_cold, and an abrupt release
+       freezes it, then drifts about 6.5 mV over the compared bits.
+     - major
+     - The switch gates ramp through 100 kohm and 10 fF and open over about 1 ns.
+     - ``lane.baseline_drift`` with a release at a bit boundary (lane deck) and mid-bit (front-end deck).
+   * - V4
+     - At 1 um and ff_cold with a 0.1 to 0.9 span and a gain of 1.2, the low level is 36.5 mV above the
+       lowest code, and three sigma of the pmos pair's 14 mV does not fit.
+     - major
+     - ref_dac spans 0.1 to 0.9 of vdd and rx_amp's gain stays under about 1.12.
+     - Slicer bench case gap_1um; ``model.gap1um_training``.
+   * - V5
+     - At 5.3 CPU seconds a bit, with each corner characterised by both the lane and the model bench, the
+       run exceeded 150 CPU minutes before the other benches were counted.
+     - major
+     - 180 CPU minutes in all with a share for each bench; the characterisation's deskew sweep is one
+       transient.
+     - ``cpu_minutes`` printed by the command benches and ngspice's CPU time at the end of the deck
+       benches; the characterisation's deskew sweeps read one edge a code at a 2 ps step.

@@ -16,59 +16,204 @@ transistor-level on the ASAP7 low-threshold devices at 0.7 V, pre-layout.
                                                                                     -> clk_div2 chain (1.6 GHz strobe)
 ```
 
+## Training logic
+
+tx_logic and rx_logic (`rtl/`) are synthesisable SystemVerilog for a group of 16 bits. tx_logic runs on
+tx_clk1g6 and sends each bit's 16-bit word as two cycles of 8 bits, w[7:0] first and w[0] first on the
+wire, and it sends the forwarded clock from the release of its reset. rx_logic's lanes run on the 1.6 GHz
+receive strobe clock, two steps a word; its sequencer, time-outs and registers run on ctl_clk, the
+receiving die's own 200 MHz clock. rx_logic commands the transmitter through a sideband of 81 bits: an
+update toggle and, for each bit, a 3-bit pattern and a 2-bit steering position. The sideband's path
+between the dies (16 word clocks in the benches) is not part of the slice.
+
+| Port | Width | Clock | Use |
+|---|---|---|---|
+| tx_logic `data_i` | 16 x 16 | clk_i | user words, taken when `word_ready_o` is high |
+| tx_logic `wake_i` | 1 | clk_i | warm wake at the transmitting slice |
+| tx_logic `sideband_i` | 81 | clk_i | commands from rx_logic after the sideband path |
+| tx_logic `tx_bits_o`, `tx_en_o` | 16 x 8, 16 x 6 | clk_i | b0..b7 of the next cycle and the segment enables |
+| tx_logic `fwd_en_o` | 1 | clk_i | forwarded clock on |
+| rx_logic `rx_q_i` | 16 x 8 | clk_i | deser4 outputs, qe0 qo0 qe1 qo1 ... |
+| rx_logic `settle_o` | 1 | clk_i | settle of rx_amp |
+| rx_logic `clk_settle_o` | 1 | clk_i | settle of clk_rx, with the first WAKE after reset only: the forwarded clock runs from reset |
+| rx_logic `vref_even_o`, `vref_odd_o` | 16 x 7 | clk_i | ref_dac codes |
+| rx_logic `deskew_even_o`, `deskew_odd_o`, `strobe_sel_o` | 16 x 6, 16 x 1 | clk_i | deskew codes and strobe phase |
+| rx_logic `data_o`, `data_valid_o` | 16 x 16, 1 | clk_i | descrambled words, valid one cycle a word |
+| rx_logic `reg_*`, `irq_o` | | ctl_clk_i | register port and the done or failed interrupt |
+
+| Pattern | Sent |
+|---|---|
+| 0 idle | every segment off |
+| 1 hold | 0, the plate held still |
+| 2 wake | 0x5555 (1010) |
+| 3 level | 0x00FF |
+| 4 PRBS7 | x^7 + x^6 + 1, each bit 8 steps on from the one before |
+| 5 marker | 0xF43A |
+| 6 sync | one 0xCCCC, then the marker |
+| 7 data | two marker words, then data scrambled by x^15 + x^14 + 1 from a reset scrambler |
+
+### Registers
+
+Byte addresses on ctl_clk; k is the bit, 0 to 15.
+
+| Address | Name | Fields | Reset |
+|---|---|---|---|
+| 0x00 | control | [0] train, [1] idle, [2] wake: write 1, read 0; [3] override | 0 |
+| 0x04 | status, read only | [3:0] state, [4] busy, [5] done, [6] failed, [7] verified, [8] timed_out, [9] no_clock, [31:16] in service, a bit each | 0 |
+| 0x08 | interrupt | [0] done, [1] failed; write 1 to clear; `irq_o` is their OR | 0 |
+| 0x0C | clock_count, read only | [6:0] forwarded-clock tap edges in the last 64 ctl_clk cycles; 16 expected, under 8 sets no_clock | 0 |
+| 0x10 to 0x28 | time-outs of wake, steer, park, deskew, align, verify, active | [15:0] ctl_clk cycles | 256, 8192, 256, 2048, 256, 256, 256 |
+| 0x2C | search | [7:0] words of wait after each step, [15:8] words measured (at most 31) | 16, 12 |
+| 0x30 | deskew | [7:0] words of wait after each code, [15:8] words measured | 3, 8 |
+| 0x34 | no_signal_min | [6:0] codes | 8 |
+| 0x38 | out_of_range_ratio | [7:0] ratio x 256 | 196 |
+| 0x40 + 4k | bit k codes | [6:0] vref_even, [14:8] vref_odd, [21:16] deskew_even, [29:24] deskew_odd | 64, 64, 32, 32 |
+| 0x80 + 4k | bit k state | [1:0] steer, [2] strobe_sel, [3] word_delay, [7:4] slip; read only: [12:8] flags no_signal, out_of_range, no_eye, align_fail, verify_fail, [31:16] error count | steer 1, others 0 |
+| 0xC0 + 4k | bit k separations, read only | [7:0], [15:8], [23:16] level separation at steering positions 0, 1, 2, both slicers summed, in codes | 0 |
+
+The states in status are 0 off, 1 wake, 2 steer, 3 park, 4 deskew, 5 align, 6 verify, 7 entering active,
+8 active, 9 entering idle, 10 idle, 11 load, 12 stop and 13 failed. Settings at 0x2C to 0x38 are taken when
+training starts. Per-bit registers read 0 while the sequencer is busy; they can be written only with
+override set and the sequencer not busy, and a write puts the bit in service with those codes.
+
+### Sequencer
+
+A train command runs the stages below on all 16 bits in parallel. Every stage has a time-out; a stage that
+times out sets its flag on every bit and training fails, so the sequence never hangs.
+
+| Stage | What it does |
+|---|---|
+| WAKE | Every bit sends 1010 with settle high for 34 words from the command, which covers the sideband, then the level pattern. The forwarded clock is counted on ctl_clk throughout. |
+| STEER | For each of the three steering positions, two passes in which the even, then the odd bits send the level pattern while their neighbours hold still. After 32 words for the sideband each lane finds the pattern's runs at code 64, once more on the other strobe phase if its frame flickers, then runs a 7-step binary search of each slicer's ref_dac code for the high level and then the low level, waiting the search wait after each step. A level counts as high where at most an eighth of the high samples read 0. |
+| PARK | Per bit, the position with the largest separation wins; positions within 8 codes of it (four steps a slicer) tie, and a tie goes to the centre position, then to position 0. Each reference goes to the midpoint of its two levels, each taken half a step above its flip code. no_signal is set when the best separation is under twice no_signal_min, out_of_range when an end position wins and the centre's separation is under out_of_range_ratio / 256 of it. The positions go out with 32 words for the sideband. |
+| DESKEW | PRBS7 on every bit. All 64 codes with strobe_sel 0, then with 1; a frame jump ends a pass window. The longest run of codes where both slicers pass wins, each slicer is centred on its own window around that run, and the strobe phase with the longer best window is kept. no_eye is set when no code passes on both slicers. |
+| ALIGN | The marker, repeated; the slip (0 to 15) steps until the marker shows in two words in a row. Then one sync word goes out on all bits at once, and bits that see it a word early wait a word. align_fail is set when no slip gives the marker or the sync word is not seen. |
+| VERIFY | PRBS7 for 128 words, checked on each bit's rebuilt serial stream. The error count is the number of words with an error. A bit goes into service when it has no error, saw ones and zeros and did not fail ALIGN. |
+| ACTIVE | Bits in service send data; the receiver starts its descrambler on the marker, and done raises `irq_o`. |
+| IDLE | The level pattern, with every code kept. The receiver arms its marker detector after 4 level words in a row. A warm wake at tx_logic (`wake_i`) sends the marker and data on every bit that sends the level pattern, with no sideband in its path; a write of control[2] wakes through the sideband. |
+
+A flagged bit that passes VERIFY stays in service. Training fails when no bit is in service after VERIFY,
+and failed raises `irq_o`.
+
+### Model
+
+The model (`model/`) is a real-number SystemVerilog model of every block and the channel for 16 bits,
+group_model, with the ports that the logic drives and reads. transmit_model stands for tx_mux4, tx_mux2 and
+tx_driver; channel_model for the plate coupling with the neighbours, settle and the restore paths;
+rx_amp_model for rx_amp's measured DC transfer curve and two poles; ref_dac_model for the measured table
+and a first-order step; slicer_model for the offset, the sampling delay and the aperture, sampled at a
+real-valued instant between the model's steps; deskew_model for the measured table; deser4_model,
+clock_model and outer_neighbour_model for the deser4, the clocks and the outer bits. The model steps a
+few times a UI (`+steps_per_ui`, 8 unless given).
+
+Its parameters come from a file (`+params=FILE`) that benches/characterise.py writes from block simulations
+at the run's corner. The model stops with an error on a missing, unknown, repeated or out-of-range value.
+Bit 0 carries the characterised blocks, and bits 1 to 15 add skews and slicer offsets drawn from a named
+seed. `make model` builds three Verilator binaries in `build/model/`: `train` (tx_logic, group_model and
+rx_logic with the sideband path and register accesses, tb/train_tb.sv), `replay` (group_model alone, bit
+0 driven from a stream file with fixed codes, model/replay_tb.sv) and `check` (the model's own checks,
+model/model_check_tb.sv).
+
 ## Results
 
-Every figure below is from the schematic (pre-layout) in ngspice 45 with the ASAP7 models. The lane
-figures come from one transistor run a corner of 64 preamble bits and 127 PRBS7 bits at the binding
-geometry (1.5 um gap, 8.75 um lateral offset, both neighbours switching). A run this short shows no low
-error rate, and ngspice's devices add no noise in transient.
-
-The lane figures are from `signoff run signoff/domcap.toml` (bench `lane`), the deskew figures from its
-bench `deskew` (64 codes) and the framing figure from its bench `framing` (12 swept delays, three odd
-skews each). The steering, reference and deskew codes are first-cut codes that the lane bench derives
-from its own characterisation and a short pre-run at the same corner, not yet the training logic's.
+Every figure below is from the schematic (pre-layout) in ngspice 45 with the ASAP7 models, at the binding
+geometry (1.5 um gap, 8.75 um lateral offset, both neighbours switching). Each bench ran alone on this tree
+with `signoff sim signoff/domcap.toml BENCH --corner CORNER`: the lane and model figures from benches `lane`
+and `model`, the deskew figures from `deskew` (64 codes), the framing figure from `framing`, the threshold
+error from `slicer` (20 seeds) and the logic figures from `logic` (parameter files from tt, ss_cold and ff_hot characterisations). The lane bench
+characterises the blocks at its corner, trains 16 bits on the model with the logic, and runs the transistor
+lane on bit 0's trained codes: 48 preamble bits (40 of 1010 with settle for the first 32, then 8 of the level
+pattern) and 127 PRBS7 bits, with a 2 ps maximum step. A run this short shows no low error rate, and
+ngspice's devices add no noise in transient.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors over 127 bits | 0 | 0 | 12 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | 70 at ss | 205 | 181 | 171 | 228 | 216 |
-| eye width at the slicer input (UI) | 0.5 at ss | 0.89 | 0.69 | 0.70 | 0.89 | 0.78 |
-| energy, transmit and receive, clock over 16 bits (pJ/bit) | 0.6 at tt | 0.047 | 0.045 | 0.045 | 0.061 | 0.061 |
-| plate baseline drift over the compared bits (mV) | 5 | 1.2 | 8.0 | 6.8 | 6.0 | 0.9 |
+| trained codes of bit 0: steer, vref even/odd, deskew even/odd, strobe_sel | | 1, 62/62, 37/38, 1 | 1, 62/62, 27/26, 0 | 1, 62/62, 19/17, 0 | 1, 61/61, 41/41, 1 | 1, 62/62, 30/31, 1 |
+| PRBS7 bit errors over 127 bits, transistors | 0 | 0 | 0 | 0 | 0 | 0 |
+| eye height at the slicer input (mV) | 70 at ss | 199 | 177 | 168 | 224 | 212 |
+| eye width at the slicer input (UI) | 0.5 at ss | 0.88 | 0.77 | 0.77 | 0.89 | 0.89 |
+| model eye height against transistors (%) | 20 | 0.6 | 1.0 | 0.05 | 3.5 | 5.0 |
+| sampling margin, even / odd (mV) | | 96 / 96 | 85 / 85 | 80 / 80 | 107 / 107 | 100 / 101 |
+| centring error (ps) | 10 | 2.2 | 2.3 | 6.8 | 1.6 | 2.1 |
+| energy, transmit and receive, clock over 16 bits (pJ/bit) | 0.6 at tt | 0.101 | 0.083 | 0.083 | 0.119 | 0.119 |
+| plate baseline drift, idle low / idle high (mV) | 5 | 2.97 / 0.71 | 0.38 / 0.19 | 0.86 / 0.21 | 5.02 / **5.54** | **5.77** / 3.62 |
 | rx_amp gain | 0.8 to 1.3 | 1.06 | 1.08 | 1.05 | 1.06 | 1.02 |
 | rx_amp linearity over 200 mV either side (%) | 10 | 3.0 | 2.3 | 5.7 | 2.4 | 4.9 |
-| slicer decision for 20 mV at 0.2 / 0.8 of vdd (ps) | 40 | 22 / 17 | 28 / 22 | 30 / 24 | 17 / 13 | 19 / 14 |
-| deskew largest step (ps) | 4 | 2.46 | 3.13 | 3.52 | 1.91 | 2.13 |
-| deskew smallest step (ps) | above 0 | 0.89 | 1.43 | 1.33 | 0.52 | 0.48 |
-| deskew range over 64 codes (ps) | 80 | 118 | 151 | 165 | 91 | 100 |
-| deser4 framing errors over the swept delays | 0 | 0 | 0 | 0 | 0 | 0 |
+| slicer decision for 20 mV at 0.2 / 0.8 of vdd (ps) | 40 | **48.5 / 42.2** | **63.2 / 55.0** | **67.6 / 58.0** | 36.5 / 31.9 | 39.5 / 34.0 |
+| cold training of 16 bits on the model (us) | 20 | 6.09 | 6.08 | 6.08 | 6.09 | 6.09 |
+| warm wake on the model (words) | 32 | 10 | 11 | 11 | 10 | 10 |
+| nominal 1 um gap, no offset: bits flagged after training | 0 | 0 | 0 | 0 | 0 | 0 |
+| ref_dac settling margin against the search's wait (ns) | 0 | 8.1 | 2.9 | 2.9 | 12.4 | 12.4 |
+| slicer threshold error after the level search, worst of 20 seeds and 4 cases (mV) | 12 | 10.45 | 7.67 | 11.73 | 10.75 | 9.88 |
+| slicer raw offset sigma (mV) | | 15.7 | 16.6 | 17.9 | 14.0 | 15.5 |
+| deskew largest step (ps) | 4 | 2.27 | 2.72 | 3.34 | 1.82 | 1.94 |
+| deskew smallest step (ps) | above 0 | 1.60 | 1.36 | 0.64 | 1.12 | 1.31 |
+| deskew range over 64 codes (ps) | 80 | 122 | 153 | 162 | 95 | 103 |
+| deser4 framing errors, 8 strobe phases, both strobe_sel, odd skew -39 and +39 ps | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The largest slow step (3.52 ps at ss_hot) is 2.45 times the mean step at ff_cold (1.44 ps), within the
-ratio of 3.15 that the step and range limits allow together. At tt the transmit side takes 0.013 pJ/bit,
-the receive side 0.025 pJ/bit and one sixteenth of the clock path 0.009 pJ/bit. The lane holds 1,740
-transistors, and the bench adds 38 more as the receive logic's inputs and the other 15 bits' clock loads.
+Bold figures miss their limit and are listed in `signoff/pending` with their reasons; the slicer decision
+time and the baseline drift are project rows from the design review, not rows of the specification. At tt
+the transmit side takes 0.017 pJ/bit, the receive side 0.073 pJ/bit and one sixteenth of the clock path
+0.011 pJ/bit. The lane holds 1,350 transistors, and the bench adds 38 as the receive logic's inputs and the
+other 15 bits' clock loads; its deck ran 210 UI in 629 to 721 CPU seconds, 3.0 to 3.4 CPU seconds a bit. The same tt deck run with the sparse solver in place of KLU received the same 192
+bits. The slicer threshold error, seeds and framing figures come from the slicer and framing benches run on
+these netlists before the last change to rx_amp, clk_rx and clk_buf, which those benches do not contain
+(the slicer bench holds slicer and ref_dac, the framing bench slicer and deser4).
 
-Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their
-reasons. `make test` prints that list at its end.
+The logic bench runs 21 cases: 20 pass and jitter_ss_cold fails (8 of 16 bits end
+flagged verify_fail); reset_unknowns is 0 and both tops synthesise. CPU minutes a corner of each bench in
+these runs, on a machine running other jobs: lane 15.2 to 17.0, model 3.6 to 4.1, slicer 3.3 to 3.7, deskew
+1.6 to 1.9, framing 1.3 to 1.6, logic 3.7 (no corners).
+
+Plots: `doc/eye_tt.png` (the tt lane's eye at the slicer input, lane bench), `doc/margin_ss_cold.png` (each
+slicer's margin against its sampling instant over the 127 bits, ss_cold lane bench) and
+`doc/training_trace.png` (references, levels and deskew codes over the cold training of 16 bits on the
+model, tt model bench); each is written by the script beside it in `benches/`.
+
+### Crossed corners
+
+`make crossed` (benches/crossed.py, not part of CI) ran each block's shortest check once at six corners
+that the specification's ranges allow and the locked set leaves out: ss at 0.735 V and 0 C with R and C
++20% (A), ff at 0.665 V and 105 C with -20% (B), ss at 0.665 V with -20% at 0 and 105 C (C, D), and ff at
+0.735 V with +20% at 0 and 105 C (E, F). rx_amp gain and linearity, the ref_dac table, the transmit muxes
+and driver with PRBS7, the transmit and divider clocks, the front end's settle from both idle states, the
+deskew step, range and monotonicity and deser4 framing held at every crossing. The slicer's 20 mV decision
+time missed 40 ps at A, B, C, D and F (at 0.2 of vdd 54.9, 44.5, 59.8, 64.4 and 41.3 ps), as it does at
+the locked tt and ss corners. The receive clock's duty at the far end of the spine was 47.3 to 48.0% at A,
+C and F, which led to clk_rx's first limiter going from 5:4 to 8:5 fins (48.6 to 49.4% at every crossing)
+and clk_buf's output pmos from 76 to 80 fins (49.8 to 50.9% at ss_hot, tt, ff_cold and A on the forwarded
+clock path); the crossed table was made before the clk_buf change.
 
 ## Set-up
 
-The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the machine's
-sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `.ci/run` installs the
-Python packages that the benches and tests use (numpy, pytest, matplotlib) in `build/venv`.
+The project needs ngspice 45 with the ASAP7 kit under `$PDK_ROOT/asap7`, Verilator (with g++), Icarus
+Verilog, Yosys with read_slang, Python 3, and `signoff`, the machine's sign-off command. The last line of
+`signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `make` builds `build/venv` with the
+Python packages of requirements.txt (numpy, pytest, matplotlib) before any target that needs them.
+`.ci/run` checks that the tools are present and runs `make test`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the lane bench at tt, prints its figures and writes `doc/eye_tt.png` |
-| `make test` | runs the unit tests, then `signoff run signoff/domcap.toml`, and prints `signoff/pending` |
+| `make model` | builds the model's Verilator binaries `train`, `replay` and `check` in `build/model/` |
+| `make lane` | builds the model, runs the lane bench at tt (characterise, train 16 bits on the model, run the transistor lane on bit 0's codes, compare with the model) and writes `doc/eye_tt.png` |
+| `make test` | runs the unit tests, builds the model, runs `signoff run signoff/domcap.toml` and prints `signoff/pending` |
+| `make crossed` | runs the leaf-block benches (rx_amp, ref_dac, transmit and clocks, front end, slicer, deskew, deser4) at the six corners that the specification's ranges allow and the locked set leaves out, such as ss at 0.735 V and ff with resistors and capacitors at +20%, and writes `build/crossed/results.md`; not part of CI |
+
+`make unit` and `make signoff` run the two halves of `make test` alone. The logic bench runs on parameter
+files in `tests/cases/logic/`, which `tb/logic_params.py` writes from characterisations at tt, ss_cold and
+ff_hot; run it again after a netlist change.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one subcircuit for each leaf block, and the levels above (tx_slice, rx_slice, clk_group, lane) |
-| `benches/` | ngspice decks and the lane bench script |
-| `measure/` | the measurements that the lane bench uses (eye, PRBS compare, energy, code choice) |
+| `rtl/` | tx_logic and rx_logic and their modules; domcap_pkg holds the sideband, the patterns and the PRBS7 and scrambler functions |
+| `model/` | the real-number model (group_model and a module for each block), its parameter reader (model_pkg), and the replay and check benches |
+| `tb/` | the logic's benches: train_tb around the model, standin_group (a stand-in channel for quick runs), reset_tb (Icarus reset test), synth.sh (Yosys), logic_params.py |
+| `benches/` | ngspice decks and the bench scripts: lane, model, slicer, logic, characterisation, crossed corners and plots |
+| `measure/` | the measurements that the benches use (eye, PRBS compare, energy, sampling margins, edges, level search, flip search, parameter files, code tables, waveforms) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
-| `tests/` | unit tests of the measurements, with their own inputs in `tests/cases/` |
+| `tests/` | unit tests of the measurements and benches, with their own inputs in `tests/cases/` |
+| `tests/faults/` | planted faults, a patch each, that signoff applies to a copy: a swapped deskew code bit, an inverted ref_dac MSB and a WAKE time-out that never expires |
