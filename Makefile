@@ -29,6 +29,7 @@ model-check: build/model/check
 	build/model/check +params=tests/cases/model_params_example.txt
 
 build/model/check: $(MODEL_SOURCES) model/model_check_tb.sv
+	@mkdir -p build/model
 	$(VERILATOR) --top-module model_check_tb --Mdir build/model/check.d -o check $^
 	cp build/model/check.d/check $@
 
