@@ -163,9 +163,9 @@ these netlists before the last change to rx_amp, clk_rx and clk_buf, which those
 The logic bench runs 21 cases: 20 pass and jitter_ss_cold fails (8 of 16 bits end
 flagged verify_fail); reset_unknowns is 0 and both tops synthesise. CPU minutes a corner of each bench in
 these runs, on a machine running other jobs: lane 15.2 to 17.0, model 3.6 to 4.1, slicer 3.3 to 3.7, deskew
-1.6 to 1.9, framing 1.3 to 1.6, logic 3.7 (no corners). The whole `signoff run` in CI, with every bench
-at every corner and the three planted faults, took 39 minutes on 8 threads and about 192 CPU minutes,
-over the budget of 180; that item is open in `signoff/pending`.
+1.6 to 1.9, framing 1.3 to 1.6, logic 3.7 (no corners). CI (`.ci/run`, which also builds the model) took 39
+minutes on 8 threads, and its whole `signoff run`, every bench at every corner and the three planted
+faults, about 192 CPU minutes, over the budget of 180; that item is open in `signoff/pending`.
 
 Plots: `doc/eye_tt.png` (the tt lane's eye at the slicer input, lane bench), `doc/margin_ss_cold.png` (each
 slicer's margin against its sampling instant over the 127 bits, ss_cold lane bench) and
