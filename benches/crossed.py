@@ -277,10 +277,7 @@ def transmit_deck(stream, clock_level, stop):
              "+ rx_clk rx_clkb rx_strobe rx_clk_near rx_clkb_near rx_strobe_near rx_clk800\n"
              "+ vdd vdd 0 clk_group\n")
     text += "\n* the other 15 bits on the transmit clocks, every bit on the receive clocks\n"
-    text += "".join(stimulus.dummy(name, name, 15) for name in ("tx_clk", "tx_clkb", "tx_clk3g2", "tx_clk1g6"))
-    for name in ("rx_clk", "rx_clkb", "rx_strobe"):
-        text += stimulus.dummy(f"{name}:near", f"{name}_near", stimulus.NEAR_BITS)
-        text += stimulus.dummy(f"{name}:far", name, 16 - stimulus.NEAR_BITS)
+    text += stimulus.clock_loads(16)
     text += stimulus.inverter("logic", "rx_clk800", 2, "vdd_dummy")
     text += "\n* start states, the forwarded plate balanced\n" + stimulus.start_states("xclock", clock_level)
     text += ".options klu\n.save " + " ".join(TRANSMIT_PROBES) + "\n"

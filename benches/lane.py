@@ -115,10 +115,7 @@ def lane_deck(params, settings, stream, clock_plate, stop):
     text += "".join(stimulus.inverter(f"logic_{name}", name, 2, "vdd_dummy")
                     for name in ("qe0", "qe1", "qe2", "qe3", "qo0", "qo1", "qo2", "qo3", "rx_clk800"))
     text += "\n* the other 15 bits on the shared clock nets\n"
-    text += "".join(stimulus.dummy(name, name, 15) for name in ("tx_clk", "tx_clkb", "tx_clk3g2", "tx_clk1g6"))
-    for name in ("rx_clk", "rx_clkb", "rx_strobe"):
-        text += stimulus.dummy(f"{name}:near", f"{name}_near", stimulus.NEAR_BITS)
-        text += stimulus.dummy(f"{name}:far", name, 15 - stimulus.NEAR_BITS)
+    text += stimulus.clock_loads(15)
 
     text += "\n* start states\n" + stimulus.start_states("xlane.xclock", clock_plate) + latch_states()
     text += ".options klu\n.save " + " ".join(PROBES) + "\n"

@@ -149,6 +149,16 @@ def dummy(name, node, bits, supply="vdd_dummy"):
     return inverter("dum_" + name.replace(":", "_"), node, fins, supply)
 
 
+def clock_loads(receive_bits):
+    """Clock pin loads of the bits a deck does not hold: 15 on the transmit clocks, and receive_bits on
+    the receive clocks, NEAR_BITS of them on the near taps."""
+    text = "".join(dummy(name, name, 15) for name in ("tx_clk", "tx_clkb", "tx_clk3g2", "tx_clk1g6"))
+    for name in ("rx_clk", "rx_clkb", "rx_strobe"):
+        text += dummy(f"{name}:near", f"{name}_near", NEAR_BITS)
+        text += dummy(f"{name}:far", name, receive_bits - NEAR_BITS)
+    return text
+
+
 def start(folder, name, body, levels=False, params=None):
     """Write NAME.sp from the run's header, netlist and body, and start ngspice on it."""
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
