@@ -10,7 +10,7 @@ MODEL_BENCHES := model/replay_tb.sv model/model_check_tb.sv
 MODEL_SOURCES := $(MODEL_PACKAGE) $(filter-out $(MODEL_PACKAGE) $(MODEL_BENCHES),$(sort $(wildcard model/*.sv)))
 VERILATOR := verilator --binary --timing --assert --no-sched-zero-delay --timescale 1ps/1fs -O2 -j 1 -Wall -CFLAGS -O2
 
-.PHONY: test unit model model-check signoff lane crossed plates clean
+.PHONY: test unit model model-check signoff lane crossed plates wire2 clean
 
 test: unit model-check signoff
 
@@ -57,6 +57,10 @@ lane: $(PYTHON) model
 # the crossed corners the specification's ranges allow, outside CI
 crossed: $(PYTHON)
 	$(PYTHON) benches/crossed.py
+
+# lane, deskew, slicer and framing with every wire load doubled, outside CI; writes doc/wire2.rst
+wire2: $(PYTHON) model
+	$(PYTHON) benches/wire2.py
 
 # the plate geometry, its coupling table and both figures
 plates: $(PYTHON)

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "domcap.toml"
+OUTPUT = ROOT / "build" / "wire2"
+REPORT = ROOT / "doc" / "wire2.rst"
+
+BENCHES = ("lane", "deskew", "slicer", "framing")
+SCALES = ("1", "2")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+# printed figures without a row of their own that the table shows
+EXTRA = {
+    "lane": ("even_margin_mv", "odd_margin_mv", "even_early_ui", "even_late_ui", "odd_early_ui", "odd_late_ui",
+             "energy_tx_pj_per_bit", "energy_rx_pj_per_bit", "energy_clock_pj_per_bit", "rx_amp_gain"),
+    "deskew": ("delay_code0_ps", "min_step_ps"),
+    "slicer": ("raw_offset_sigma_mv", "late_decisions"),
+    "framing": ("settle_ps_max", "hold_ps_min"),
+}
+
+# rows that stay missed with doubled wire loads, and why
+REASONS = {}
+
+RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) wire_scale=(?P<scale>[\d.]+): (?P<figures>.*)$")
+ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<value>.+?) at (?P<where>\S+ wire_scale=[\d.]+)"
+                      r"(?:; .*)?$")
+NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+
+
+def scale_name(text):
+    """'2.0' or '2' as '2'."""
+    value = float(text)
+    if value <= 0:
+        raise ValueError(f"wire_scale {text} is not positive")
+    return f"{value:g}"
+
+
+def figures(text):
+    """'a=1, b=2.5' as {'a': 1.0, 'b': 2.5}; any other item fails."""
+    values = {}
+    for item in text.split(", "):
+        name, equals, value = item.partition("=")
+        if not equals or not name.isidentifier() or not NUMBER.match(value):
+            raise ValueError(f"figure {item!r} is not name=number")
+        values[name] = float(value)
+    return values
+
+
+def read_sim(text, bench):
+    """Figures of each run and the verdict on each row from what signoff sim printed for one bench:
+    runs {(corner, scale): figures or the line that did not parse}, rows {row: (status, value, where)}."""
+    runs, rows = {}, {}
+    for line in text.splitlines():
+        run = RUN_LINE.match(line)
+        if run and run["bench"] == bench:
+            key = (run["corner"], scale_name(run["scale"]))
+            try:
+                runs[key] = figures(run["figures"])
+            except ValueError:
+                runs[key] = line
+            continue
+        row = ROW_LINE.match(line)
+        if row:
+            rows[row["row"]] = (row["status"], row["value"], row["where"])
+    return runs, rows
+
+
+def config_rows(config=CONFIG):
+    """(row, bench, figure, limit, unit) of every row of the configuration and its includes on BENCHES."""
+    specs, pending = [], [Path(config)]
+    while pending:
+        data = tomllib.loads(pending.pop().read_text())
+        if "include" in data:
+            pending.append(ROOT / data["include"])
+        specs += data.get("spec", [])
+    rows = []
+    for spec in specs:
+        bench, _, figure = spec["figure"].partition(".")
+        if bench not in BENCHES:
+            continue
+        bounds = [f"at least {spec['min']:g}"] if "min" in spec else []
+        bounds += [f"at most {spec['max']:g}"] if "max" in spec else []
+        rows.append((spec["name"], bench, figure, " and ".join(bounds), spec.get("unit", "")))
+    return rows
+
+
+def simulate(bench, scale, folder):
+    """signoff sim of one bench at every corner with the wire loads scaled; its output is kept."""
+    started = time.monotonic()
+    result = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--at", f"wire_scale={scale}"],
+                            cwd=ROOT, capture_output=True, text=True)
+    log = folder / f"{bench}_wire_scale_{scale}.log"
+    log.write_text(result.stdout + result.stderr)
+    return result.stdout, time.monotonic() - started
+
+
+def cpu_minutes(run):
+    if "cpu_minutes" in run:
+        return run["cpu_minutes"]
+    if "cpu_seconds" in run:
+        return run["cpu_seconds"] / 60
+    raise ValueError("the run printed no cpu time")
+
+
+def cell(runs, key, figure):
+    run = runs.get(key)
+    if run is None:
+        return "no run"
+    if isinstance(run, str):
+        return "unread"
+    if figure not in run:
+        return "no value"
+    return f"{run[figure]:.4g}"
+
+
+def list_table(header, lines, widths=None):
+    text = ".. list-table::\n   :header-rows: 1\n"
+    if widths:
+        text += f"   :widths: {' '.join(str(width) for width in widths)}\n"
+    text += "\n"
+    for line in [header] + lines:
+        text += "".join(("   * - " if index == 0 else "     - ") + (item or " ") + "\n"
+                        for index, item in enumerate(line))
+    return text
+
+
+def report(results, rows, source, walls):
+    """doc/wire2.rst from results {bench: {scale: (runs, verdicts)}}."""
+    text = ("Doubled wire loads\n==================\n\n"
+            ".. generated by benches/wire2.py (make wire2); edit the script, not this file\n\n"
+            "Every wire load of the slice scales with wire_scale, so doubling it stands in for layout parasitics "
+            "that are twice the estimate. The lane, deskew, slicer and framing benches were run with signoff sim "
+            "at the five corners with wire_scale 1 and 2 by benches/wire2.py (make wire2), on the tree "
+            f"{source}. Every figure comes from the schematic. The lane at each scale trains on the model "
+            "characterised at that scale, so its codes follow the wire loads.\n\n")
+
+    text += "Rows\n----\n\nThe verdict and worst value of each row are as signoff sim printed them for each scale.\n\n"
+    lines = []
+    for row, bench, figure, limit, unit in rows:
+        line = [f"``{row}``", f"{limit} {unit}".strip()]
+        for scale in SCALES:
+            verdict = results[bench][scale][1].get(row)
+            line += [f"{verdict[1]} at {verdict[2].split()[0]}", verdict[0]] if verdict else ["no verdict", " "]
+        lines.append(line)
+    text += list_table(["Row", "Limit", "Worst, wire_scale 1", "Verdict", "Worst, wire_scale 2", "Verdict"],
+                       lines, [22, 14, 20, 14, 20, 14]) + "\n"
+
+    missed = [row for row, bench, *_ in rows
+              if any(not results[bench][scale][1].get(row, ("missed",))[0].startswith("met") for scale in SCALES)]
+    if missed:
+        text += "Rows not met at one scale or both:\n\n"
+        text += "".join(f"* ``{row}``: {REASONS.get(row, 'no reason is recorded yet')}\n" for row in missed) + "\n"
+
+    text += "Figures by corner\n-----------------\n\nEach cell gives the figure with wire_scale 1, then 2.\n\n"
+    for bench in BENCHES:
+        names = [figure for _, row_bench, figure, _, _ in rows if row_bench == bench]
+        names += [name for name in EXTRA.get(bench, ()) if name not in names]
+        names = list(dict.fromkeys(names))
+        lines = [[f"``{bench}.{name}``"] + [" / ".join(cell(results[bench][scale][0], (corner, scale), name)
+                                                     for scale in SCALES) for corner in CORNERS]
+                 for name in names]
+        text += f"{bench}\n{'~' * len(bench)}\n\n" + list_table(["Figure", *CORNERS], lines) + "\n"
+
+    text += "CPU time\n--------\n\n"
+    lines = []
+    for bench in BENCHES:
+        line = [bench]
+        for scale in SCALES:
+            runs = [run for run in results[bench][scale][0].values() if isinstance(run, dict)]
+            try:
+                line.append(f"{sum(cpu_minutes(run) for run in runs):.1f}")
+            except ValueError:
+                line.append("not printed")
+            line.append(f"{walls[bench][scale] / 60:.1f}")
+        lines.append(line)
+    text += list_table(["Bench", "CPU minutes, wire_scale 1", "Wall minutes", "CPU minutes, wire_scale 2",
+                        "Wall minutes"], lines)
+    return text
+
+
+def source_tree():
+    """The commit the run was made on, and whether tracked files differed from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True)
+    if head.returncode or dirty.returncode:
+        raise RuntimeError("git cannot name the tree")
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="lane, deskew, slicer and framing with wire_scale 1 and 2")
+    parser.add_argument("--report-only", action="store_true", help="rewrite the report from the kept logs")
+    args = parser.parse_args()
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    source_file = OUTPUT / "source.txt"
+    walls = {bench: {} for bench in BENCHES}
+    if args.report_only:
+        source = source_file.read_text().strip()
+        for bench in BENCHES:
+            for scale in SCALES:
+                walls[bench][scale] = float((OUTPUT / f"{bench}_wire_scale_{scale}.wall").read_text())
+    else:
+        source = source_tree()
+        source_file.write_text(source + "\n")
+        # one bench's runs share a folder, so the two scales run one after the other
+        for scale in SCALES:
+            with concurrent.futures.ThreadPoolExecutor(len(BENCHES)) as pool:
+                jobs = {bench: pool.submit(simulate, bench, scale, OUTPUT) for bench in BENCHES}
+                for bench, job in jobs.items():
+                    walls[bench][scale] = job.result()[1]
+                    (OUTPUT / f"{bench}_wire_scale_{scale}.wall").write_text(f"{walls[bench][scale]:.1f}\n")
+
+    results, problems = {}, []
+    for bench in BENCHES:
+        results[bench] = {}
+        for scale in SCALES:
+            runs, verdicts = read_sim((OUTPUT / f"{bench}_wire_scale_{scale}.log").read_text(), bench)
+            results[bench][scale] = (runs, verdicts)
+            for corner in CORNERS:
+                run = runs.get((corner, scale))
+                if not isinstance(run, dict):
+                    problems.append(f"{bench} {corner} wire_scale {scale}: " + (run or "no figures printed"))
+    REPORT.write_text(report(results, config_rows(), source, walls))
+    print(f"wrote {REPORT.relative_to(ROOT)}")
+    if problems:
+        sys.exit("wire2: runs without figures:\n" + "\n".join(problems))
+
+
+if __name__ == "__main__":
+    os.chdir(ROOT)
+    main()
