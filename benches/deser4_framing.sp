@@ -1,5 +1,5 @@
 deser4 framing over a full clock period of strobe phase, driven by transistor slicers
-.param period=156.25p skew=39p swing=0.1
+.param period=156.25p skew=40p swing=0.1 ; odd skew past the 39 ps that the deskew codes allow
 .csparam period={period}
 .csparam vhalf={vdd/2}
 .csparam stop_time=5906.25p
@@ -120,8 +120,14 @@ let odd_bits = 1 - even_bits
 compose starts values 600.00000 1244.53125 1889.06250 2533.59375 3178.12500 3822.65625 4467.18750 5111.71875 5756.25000
 compose first_bits values 1 5 9 13 18 22 26 30 34
 compose sels values 1 1 1 1 0 0 0 0 1
-save strobe even_early_q0 even_early_q1 even_early_q2 even_early_q3 even_late_q0 even_late_q1 even_late_q2 even_late_q3 early_q0 early_q1 early_q2 early_q3 late_q0 late_q1 late_q2 late_q3
+save vdd even_d early_d late_d xeven_early.ck xeven_late.ck xearly.ck xlate.ck strobe even_early_q0 even_early_q1 even_early_q2 even_early_q3 even_late_q0 even_late_q1 even_late_q2 even_late_q3 early_q0 early_q1 early_q2 early_q3 late_q0 late_q1 late_q2 late_q3
 tran 1p $&stop_time 0 4p
+
+* first shift latch against its slicer, measured by benches/framing_margins.py
+set wr_singlescale
+set wr_vecnames
+wrdata first_latch.txt v(vdd) v(even_d) v(early_d) v(late_d) v(xeven_early.ck) v(xeven_late.ck) v(xearly.ck) v(xlate.ck)
+
 linearize
 let last = length(strobe) - 1
 let index = vector(length(strobe))

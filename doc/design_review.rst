@@ -55,7 +55,7 @@ within 32 words with no sideband update in the path, and take codes written with
      - The even deser4 retimes the strobe on the phase that strobe_sel selects, and the odd deser4 takes
        the even one's retimed strobe half a cycle later.
      - ``framing.deser4_framing``: wrong frames over eight strobe phases across a clock period with both
-       strobe_sel values, odd clock leading and lagging by 20 ps (benches/deser4_framing.sp). Every
+       strobe_sel values, odd clock leading and lagging by 40 ps (benches/deser4_framing.sp). Every
        trained logic bench case sweeps the codes with both strobe phases.
    * - R5
      - A 1.6 ps step at ff with an ss/ff delay ratio of 2.5 gives a 4.0 ps mean step at ss, and ideal load
@@ -238,10 +238,16 @@ and rerun under other solver settings.
        its trip. The framing bench drove d 35 ps late and swept only 20 ps of odd skew, where the codes
        allow 39.
      - major
-     - The latch closes before the slicer can resolve, or the data is retimed; framing is checked with a
-       transistor slicer driving the deser4.
-     - Comes with the plate geometry and wire loads: the framing bench at ff_cold driven by a slicer, over
-       wider sweeps. benches/deser4_framing.sp still drives d from a source.
+     - The shift register takes d on the falling edge, half a cycle after the slicer decides. The framing
+       bench drives every deser4 from a transistor slicer on its own clock, with the odd clock 40 ps early
+       and 40 ps late, and times master0's close (its internal ck falling through vdd/2) against the
+       slicer output on d.
+     - ``framing.deser4_setup_margin`` and ``framing.deser4_hold_margin``: the least set-up and hold over
+       136 closings in four deser4s, at least 10 ps each (benches/framing_margins.py, measure/latch.py,
+       tests/test_latch_margins.py); ``framing.deser4_framing``. On the schematic the least set-up was
+       43.7 ps (ss_hot) and the least hold 94.7 ps (ff_cold) with 0 framing errors at all five corners
+       (framing bench). The slicers see 100 mV either side of their threshold; at 20 mV the least set-up
+       was 36.4 ps at ss_hot (framing bench with swing 0.02, ss_cold and ss_hot only).
    * - L7
      - Slicer resolution was measured only at 0.2 and 0.8 of vdd with a 200 ohm reference, not at the
        lane's common mode with ref_dac driving the reference; with doubled wire loads it took 41.5 ps at
