@@ -241,7 +241,8 @@ def ref_dac(folder, corner):
 
 
 def slicer(folder, corner):
-    return bench_deck(folder, "char_slicer")
+    _, seconds = bench_deck(folder, "char_slicer")
+    return lane.slicer_resolution(folder, corner.vdd), seconds
 
 
 def deskew(folder, corner):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import characterise  # noqa: E402
 import stimulus  # noqa: E402
-from measure import codes, energy, eye, margins, prbs, wave  # noqa: E402
+from measure import codes, energy, eye, margins, prbs, resolution, wave  # noqa: E402
 from stimulus import EDGE, UI, WORD_PERIOD, log, source  # noqa: E402
 
 TRAIN = ROOT / "build" / "model" / "train"
@@ -33,8 +33,8 @@ SAMPLE_AFTER_STROBE = 600e-12
 
 CHECKS = {
     "char_rx_amp": ("rx_amp_gain", "rx_amp_linearity_pct"),
-    "char_slicer": ("slicer_resolve_low_ps", "slicer_resolve_high_ps"),
 }
+SLICER_CHECK = ROOT / "benches" / "char_slicer.sp"
 PROBES = ("v(xlane.xrx.amp)", "v(xlane.xrx.clk_even)", "v(xlane.xrx.clk_odd)",
           "v(rx_strobe)", "v(xlane.xrx.vref_even)", "v(xlane.xrx.vref_odd)",
           "v(qe0)", "v(qe1)", "v(qe2)", "v(qe3)", "v(qo0)", "v(qo1)", "v(qo2)", "v(qo3)",
@@ -245,12 +245,22 @@ def slicer_margins(run, t_first, bits, clock, vref, delay, vdd):
             margins.margin_curve(run["time"], amp, reference, times, expected, UI))
 
 
+def slicer_resolution(folder, vdd):
+    """Resolution figures of the slicer check's sweep over the reference codes."""
+    decisions = resolution.sweep(folder, SLICER_CHECK.read_text(), vdd)
+    for code, decision in decisions.items():
+        log(f"slicer code {code} at {decision.level:.4f} V: +20 mV {decision.rise * 1e12:.1f} ps, "
+            f"-20 mV {decision.fall * 1e12:.1f} ps")
+    return resolution.span_figures(decisions)
+
+
 def main():
     folder, vdd = stimulus.environment("lane")
     geometry = (float(os.environ["SIGNOFF_GAP_UM"]), float(os.environ["SIGNOFF_OFFSET_UM"]))
     checks = {name: stimulus.start(folder, name.replace("char_", "check_"),
                                    (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1])
               for name in CHECKS}
+    slicer_check = stimulus.start(folder, "check_slicer", SLICER_CHECK.read_text().split("\n", 1)[1])
 
     # characterise, then train 16 bits on the model
     results = characterise.characterise(folder, vdd, [geometry])[geometry]
@@ -281,6 +291,8 @@ def main():
         if missing:
             raise RuntimeError(f"{name}: no figure {', '.join(missing)}")
         figures |= {figure: found[figure] for figure in CHECKS[name]}
+    stimulus.finish(folder, slicer_check)
+    figures |= slicer_resolution(folder, vdd)
     for job in front_jobs.values():
         stimulus.finish(folder, job)
     stimulus.finish(folder, lane_job)

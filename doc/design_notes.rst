@@ -449,9 +449,42 @@ SR latch and injectors moved it by 2 ps or less; slvt input pairs gained 3 ps at
 device gave 48 ps at mid span and 62 at 0.1 of vdd; a complementary StrongARM with folds gave 39 to 49 ps
 only while reset left its x nodes partly discharged (decision memory) and 58 to 69 ps with clean resets; the
 StrongARM with 13-fin clocked pull-downs met 40 ps but failed the threshold error by a factor of 7 to 12.
-The slice keeps the slicer that meets the threshold error, and the two resolution rows stay pending with
-these figures. In the lane the inputs are far larger than 20 mV (sampling margins above 80 mV) and the
-deser4 samples half a cycle after the slicer's clock edge.
+The slice keeps the slicer that meets the threshold error, and the two resolution rows stay pending. In the
+lane the inputs are far larger than 20 mV (sampling margins above 80 mV) and the deser4 samples half a cycle
+after the slicer's clock edge.
+
+Slicer resolution over the reference span
+-----------------------------------------
+
+The resolution deck fed the slicer's reference from a 200 ohm source at 0.2 and 0.8 of vdd, while ref_dac
+spans 0.10 to 0.89 of vdd and drives the reference through its own legs and decoupling, so the rows covered
+neither the lower end of the span nor its middle, nor the lane's reference. benches/char_slicer.sp now drives
+the reference with ref_dac, whose code bits come through 200 ohm, and sweeps codes 0 to 112 in steps of 16
+and 127. Each code starts from its own operating point, so the DAC has settled, and the data input sits at
+the DAC's level with steps of 20 mV either way through 200 ohm. The decision time runs from the clock's
+crossing of vdd/2 to q's, and the slower of the two decisions counts. It falls steadily from code 0 to code
+127 at every corner, so the lower half is worst at code 0 (0.10 of vdd) and the upper half at mid-span
+(code 64):
+
+=======  ===========  ============  =============
+Corner   Code 0 (ps)  Code 64 (ps)  Code 127 (ps)
+=======  ===========  ============  =============
+tt       48.8         46.9          41.7
+ss_cold  63.7         61.9          54.2
+ss_hot   68.3         63.8          57.4
+ff_cold  36.8         35.8          31.5
+ff_hot   40.2         37.3          33.8
+=======  ===========  ============  =============
+
+These come from the deck at the five corners through benches/crossed.py, which writes the lane bench's
+header (schematic), and the lane bench at tt printed the same figures from its own run of the deck (11.7
+CPU seconds). At codes 16 and 112, 0.2 and 0.8 of vdd, the sweep reads within 0.2 ps of the 200 ohm deck at
+every corner (its tt figures run again on this tree, the others from the results table in README.md). The
+slicer's kickback moves the DAC's output by at most 1.9 mV (code 0, ff_hot), so driving the reference from
+ref_dac costs little, and what the old deck missed is the lower end of the span. A 1 ps step moved every
+decision by 0.06 ps or less against 0.25 ps at tt and ss_hot, for about a third of the CPU (10 to 15 CPU
+seconds a corner). The slicer is unchanged, so both rows stay pending with these figures, and the sweep with
+doubled wire loads is not run yet.
 
 Slicer latch at ss_hot
 ----------------------

@@ -37,8 +37,9 @@ within 32 words with no sideband update in the path, and take codes written with
        slicer has nmos and pmos input pairs. The model takes rx_amp's measured DC transfer curve.
      - ``lane.rx_amp_gain_min``, ``lane.rx_amp_gain_max`` and ``lane.rx_amp_linearity`` (deck
        benches/char_rx_amp.sp); ``lane.slicer_resolve_low`` and ``lane.slicer_resolve_high`` (deck
-       benches/char_slicer.sp, 20 mV at 0.2 and 0.8 of vdd); ``slicer.threshold_error``. Resolution over
-       the span with ref_dac driving the reference comes with the plate geometry and wire loads (L7).
+       benches/char_slicer.sp: 20 mV either way about the level of a ref_dac that drives the reference,
+       worst of codes 0 to 63 and of codes 64 to 127, swept in steps of 16 and at 127);
+       ``slicer.threshold_error``.
    * - R3
      - The plate starts half a swing away from its balanced mean and decays with a 5.5 to 10 ns time
        constant, so the first PRBS bits are sliced off centre.
@@ -248,8 +249,11 @@ and rerun under other solver settings.
        mid-span at ss_cold.
      - major
      - Resolution swept over the span, reference from ref_dac.
-     - Comes with the plate geometry and wire loads. ``lane.slicer_resolve_low`` and
-       ``lane.slicer_resolve_high`` still use a 200 ohm reference.
+     - ``lane.slicer_resolve_low`` and ``lane.slicer_resolve_high`` over the code sweep of
+       benches/char_slicer.sp with ref_dac driving the reference (measure/resolution.py,
+       tests/test_resolution.py); the lane bench also prints the worst code and the mid-span figure. Both
+       rows miss at tt, ss_cold and ss_hot, the lower half at ff_hot too, and are pending; the worst code
+       is 0 at every corner. The sweep with doubled wire loads is not run yet.
    * - L8
      - The transmit clocks carried 0.15 fF of wire each while the receive spine carries 128 fF a net, so
        the transmit distribution, about 0.005 pJ/bit, and the far bit's timing were missing.

@@ -141,7 +141,7 @@ ngspice's devices add no noise in transient.
 | plate baseline drift, idle low / idle high (mV) | 5 | 0.93 / 0.92 | 2.58 / 2.52 | 1.64 / 1.66 | 1.49 / 1.60 | 2.01 / 2.01 |
 | rx_amp gain | 0.8 to 1.3 | 1.06 | 1.08 | 1.05 | 1.06 | 1.02 |
 | rx_amp linearity over 200 mV either side (%) | 10 | 3.0 | 2.3 | 5.7 | 2.4 | 4.9 |
-| slicer decision for 20 mV at 0.2 / 0.8 of vdd (ps) | 40 | **48.5 / 42.2** | **63.2 / 55.0** | **67.6 / 58.0** | 36.5 / 31.9 | 39.5 / 34.0 |
+| slicer decision for 20 mV with ref_dac driving the reference, worst of the lower / upper half of its span (ps) | 40 | **48.8 / 46.9** | **63.7 / 61.9** | **68.3 / 63.8** | 36.8 / 35.8 | **40.2** / 37.3 |
 | cold training of 16 bits on the model (us) | 20 | 6.09 | 6.08 | 6.08 | 6.09 | 6.09 |
 | warm wake on the model (words) | 32 | 10 | 11 | 11 | 10 | 10 |
 | nominal 1 um gap, no offset: bits flagged after training | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -154,7 +154,9 @@ ngspice's devices add no noise in transient.
 | deser4 framing errors, 8 strobe phases, both strobe_sel, odd skew -39 and +39 ps | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Bold figures miss their limit and are listed in `signoff/pending` with their reasons; the slicer decision
-time is a project row from the design review, not a row of the specification. At tt
+time is a project row from the design review, not a row of the specification. Its figures are from the
+reference-span sweep (benches/char_slicer.sp) run at the five corners through benches/crossed.py on this
+tree, not yet from CI; the worst code is 0 at every corner. At tt
 the transmit side takes 0.017 pJ/bit, the receive side 0.073 pJ/bit and one sixteenth of the clock path
 0.011 pJ/bit. The lane holds 1,350 transistors, and the bench adds 38 as the receive logic's inputs and the
 other 15 bits' clock loads; its deck ran 210 UI in 404 to 436 CPU seconds, 1.9 to 2.1 CPU seconds a bit.
