@@ -178,7 +178,7 @@ Xdeskew in c0 c1 c2 c3 c4 c5 out vdd 0 deskew
 
 * the slicer and the deser4 that the line clocks in the lane, the slicer deciding a steady 50 mV;
 * the deser4's clock inverter and the two frame stage devices that clk gates, as they sit with
-* strobe_out low, stand in for its 154 devices, which would nearly double the run; at ss_hot
+* strobe_out low, stand in for its 162 devices, which would nearly double the run; at ss_hot
 * they give the cell's delays within 0.01 ps
 Vinp inp_source 0 {vdd/2+50m}
 Rinp inp_source inp 200
@@ -188,7 +188,7 @@ Xslicer inp inn out decision decision_b vdd 0 slicer
 Cwdecision decision 0 {0.15f*cap_scale*wire_scale}
 Ndeser_clock_n deser_ckb out 0 0 nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=4.86e-07 pdej=4.86e-07
 Ndeser_clock_p deser_ckb out vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=4.86e-07 pdej=4.86e-07
-Ndeser_frame_clock deser_frame out 0 vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=6.48e-07 pdej=6.48e-07
+Ndeser_frame_clock deser_frame out 0 vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=9.72e-07 pdej=9.72e-07
 Ndeser_keep_clock deser_frame out 0 0 nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Cwdeser_ckb deser_ckb 0 {0.15f*cap_scale*wire_scale}
 Cwdeser_frame deser_frame 0 {0.15f*cap_scale*wire_scale}

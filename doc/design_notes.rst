@@ -648,3 +648,65 @@ ss_hot, ff_cold and ff_hot; eye width 0.88, 0.77, 0.77, 0.91 and 0.91 UI to 0.89
 baseline drift fell from 5.54 mV at ff_cold (idle high) to at most 2.58 mV at any corner, so most of what
 "Plate mid level wandering with PRBS7" followed was the neighbours' PRBS7 coupled through the typed-in
 3 fF at full swing, not the plate's own wander; the row is met and no longer pending.
+
+deser4 framing with doubled wire loads
+--------------------------------------
+
+With every wire load doubled (framing bench, wire_scale 2) the deser4 pairs framed 8 of 16 points wrong at
+ss_cold and 14 at ss_hot, and none at tt or ff. The deck's fixed strobe_sel rule was not the cause: at every
+frame each even deser4 held the right four bits in its shift register when its load pulse ended. Both
+causes lay in the deser4's own timing, at the load pulse and at the odd deser4 whose clock leads by 39 ps.
+
+The load pulse ran from strobe_out's rising edge, through frame_b and a nor, to frame_late one latch
+after the next rising edge of ck. Each output latch closed its loop through q, which drives the logic input
+and its wire, so a write held only if q had turned before load fell. At ss_hot the even deser4's pulses
+were 49 to 54 ps wide and reached 0.52 V, and its output latches kept the old word in 6 of 8 frames. The
+leading odd deser4 gets strobe_out late in its low phase, which left it pulses of 38 to 44 ps at ss_cold
+that peaked at 0.51 V. At ss_hot it also missed its frame stage: the even strobe_out came 44 to 46 ps after
+the even clock fell, and pick, the falling-edge stage and the frame stage brought the odd strobe_out to 1
+to 5 ps before the odd clock's rising edge or past it, and the odd deser4 loaded every frame a clock late.
+
+The deser4 now has 162 devices, with three changes:
+
+- Each output latch holds through its own 1-fin inverter instead of q.
+- load_b is a nand of strobe_out and frame_late_b, inverted to load, so the pulse starts one stage after
+  the frame edge and ends one stage after frame_late.
+- The frame stage's two pmos have 6 fins instead of 4.
+
+Other combinations were tried at ss_hot with doubled loads. The output latches' inverter with only the
+data pmos at 6 fins left 7 wrong points (the leading odd strobe_out 16 to 19 ps before its clock), the
+inverter with both pmos at 6 fins left 4, and the inverter and the nand with the clock pmos at 4 fins left
+8, with two load pulses in some frames.
+
+The framing bench on this tree (schematic) gives:
+
+======== ========== ================== ==================== ====================
+Corner   wire_scale Wrong points of 16 Latest settling (ps) Earliest change (ps)
+======== ========== ================== ==================== ====================
+tt       1          0                  385                  118
+tt       2          0                  404                  133
+ss_cold  1          0                  411                  142
+ss_cold  2          0                  446                  170
+ss_hot   1          0                  418                  150
+ss_hot   2          0                  457                  183
+ff_cold  1          0                  363                  101
+ff_cold  2          0                  375                  110
+ff_hot   1          0                  368                  104
+ff_hot   2          0                  379                  114
+======== ========== ================== ==================== ====================
+
+The bench's deck, run again with the inner nodes saved, shows the margins at ss_hot with doubled loads: the
+leading odd strobe_out settles 19 to 22 ps before its clock rises (32 to 33 ps at ss_cold), every load
+pulse is at least 103 ps wide at full swing, and the first shift latch changes at least 36 ps after the
+output latches close (42 ps at ss_cold, 59 ps at ff_cold with single loads). The latest output settles 457
+ps after the strobe, 168 ps before rx_logic's capture. The earliest change fell from 141 to 118 ps at tt
+and from 117 to 101 ps at ff_cold (framing bench, wire_scale 1) because the pulse now starts sooner. The
+deser4 block of benches/crossed.py gives no wrong point at its six crossed corners (wire_scale 1).
+
+The 6-fin clock pmos adds 2 fins to the clock pin. On a 20 ps rising ramp at tt the pin now draws the
+charge of 0.646 fF against 0.552 fF before, 17 % more (the cell alone on an ideal ramp). The deskew bench's
+stand-in now carries the 6-fin device: at ss_hot and ff_cold deskew_step stays at 3.338 and 1.823 ps,
+deskew_range goes from 161.98 to 162.00 and from 94.63 to 94.64 ps, and the delay at code 0 grows by 0.06
+and 0.03 ps. With the whole cell in place of the stand-in the ss_hot figures agree within 0.005 ps. The
+characterisation's deser4 set-up trials on the new cell are within 0.02 ps of the logic bench's parameter
+files at tt, ss_cold and ff_hot, and the falling-edge set-up at ss_hot moves from -16.9 to -18.4 ps.

@@ -29,11 +29,16 @@ Nnfwd2 q qb vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.2
 Npfwd2 q qb vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
 
 * hold
-Nnhold x enb q vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nphold x en q vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+* the loop closes through its own inverter rather than through q, so a write need not wait for q
+* to drive its logic input; through q, short load pulses at ss_hot lost their writes
+Nnkeep keep qb vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npkeep keep qb vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnhold x enb keep vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nphold x en keep vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 
 Cwx x vss {0.15f*cap_scale*wire_scale}
 Cwqb qb vss {0.15f*cap_scale*wire_scale}
+Cwkeep keep vss {0.15f*cap_scale*wire_scale}
 .ends
 
 .subckt deser4 d clk strobe_in strobe_sel strobe_out q0 q1 q2 q3 vdd vss
@@ -78,25 +83,28 @@ Nnfall_keep_clock fall_b late_b fall_keep_nmid vss nmos_lvt l=20n nfin=1 asej=9.
 Nnfall_keep_data fall_keep_nmid fall vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
 
 * frame, opened by clk itself
-Npframe_data frame_pmid fall_b vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=3.672e-15 psej=6.48e-07 pdej=4.88e-07 ; 4 fins, strobe_out reaches the odd deser4 early in the low phase
-Npframe_clock strobe_out clk frame_pmid vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=5.832e-15 psej=4.88e-07 pdej=6.48e-07
+Npframe_data frame_pmid fall_b vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=5.508e-15 psej=9.72e-07 pdej=7.32e-07 ; 6 fins for the rising edge, which the odd deser4 with its clock 39 ps early must pass before its clock rises (4 fins left 1 to 5 ps at ss_hot with doubled wire loads)
+Npframe_clock strobe_out clk frame_pmid vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=8.748e-15 psej=7.32e-07 pdej=9.72e-07
 Nnframe_clock strobe_out ckb frame_nmid vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=5.832e-15 psej=4.88e-07 pdej=6.48e-07
 Nnframe_data frame_nmid fall_b vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=3.672e-15 psej=6.48e-07 pdej=4.88e-07
 Nnframe_b frame_b strobe_out vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npframe_b frame_b strobe_out vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07 ; pmos 2 fins, frame_b also drives the frame_late latch and the load gate
+Npframe_b frame_b strobe_out vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07 ; pmos 2 fins, frame_b also drives the frame_late latch
 Npkeep_data keep_pmid frame_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
 Npkeep_clock strobe_out ckb keep_pmid vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=1.458e-15 psej=1.22e-07 pdej=1.62e-07
 Nnkeep_clock strobe_out clk keep_nmid vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=1.458e-15 psej=1.22e-07 pdej=1.62e-07
 Nnkeep_data keep_nmid frame_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=9.18e-16 psej=1.62e-07 pdej=1.22e-07
 
 * load pulse, from the frame edge to the next rising edge
+* load_b is a nand of strobe_out and frame_late_b, so the pulse starts one stage after the frame
+* edge and ends one stage after frame_late; a nor of frame_b and frame_late gave the odd deser4
+* a runt pulse at ss_hot with doubled wire loads
 Xframe_late frame_b ck ckb frame_late_b frame_late vdd vss deser4_latch
-Npload1 load_pmid frame_b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=1.836e-15 psej=3.24e-07 pdej=2.44e-07 ; series pmos at 2 fins for a rise like the nmos fall
-Npload2 load frame_late load_pmid vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=2.916e-15 psej=2.44e-07 pdej=3.24e-07
-Nnload1 load frame_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnload2 load frame_late vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnload_b load_b load vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07 ; 2 fins into the switches of four output latches
-Npload_b load_b load vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
+Nnload1 load_b strobe_out load_nmid vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=4.374e-15 psej=3.66e-07 pdej=4.86e-07 ; 3 fins in series into the switches of four output latches
+Nnload2 load_nmid frame_late_b vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=2.754e-15 psej=4.86e-07 pdej=3.66e-07
+Npload1 load_b strobe_out vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
+Npload2 load_b frame_late_b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=3.24e-07 pdej=3.24e-07
+Nnload load load_b vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=4.86e-07 pdej=4.86e-07
+Npload load load_b vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=4.86e-07 pdej=4.86e-07
 
 * shift register, taken on the falling edge, half a cycle after the slicer decides
 Xmaster0 d ck ckb master0 master0_b vdd vss deser4_latch
@@ -140,7 +148,7 @@ Cwkeep_pmid keep_pmid vss {0.15f*cap_scale*wire_scale}
 Cwkeep_nmid keep_nmid vss {0.15f*cap_scale*wire_scale}
 Cwframe_late frame_late vss {0.15f*cap_scale*wire_scale}
 Cwframe_late_b frame_late_b vss {0.15f*cap_scale*wire_scale}
-Cwload_pmid load_pmid vss {0.15f*cap_scale*wire_scale}
+Cwload_nmid load_nmid vss {0.15f*cap_scale*wire_scale}
 Cwload load vss {0.15f*cap_scale*wire_scale}
 Cwload_b load_b vss {0.15f*cap_scale*wire_scale}
 Cwmaster0 master0 vss {0.15f*cap_scale*wire_scale}
