@@ -219,7 +219,8 @@ def run_deck(folder, name, body, levels=False):
 def bench_deck(folder, name):
     """A bench deck as it stands, under the run's header and cells."""
     body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
-    return run_deck(folder, name, body)
+    # signoff puts the project's root for $ROOT, so a deck run here gets it the same way
+    return run_deck(folder, name, body.replace("$ROOT", str(ROOT)))
 
 
 def children_seconds():

@@ -153,3 +153,11 @@ def test_ref_dac_ends_as_fractions_of_the_supply(monkeypatch):
     rows = {figure: limit for _, figure, limit in crossed.ROWS["ref_dac"]}
     assert rows["ref_dac_low_fraction"].holds(0.1) and not rows["ref_dac_low_fraction"].holds(0.2)
     assert rows["ref_dac_high_fraction"].holds(0.9) and not rows["ref_dac_high_fraction"].holds(0.45)
+
+
+def test_bench_deck_puts_the_root_for_ROOT(monkeypatch):
+    bodies = []
+    monkeypatch.setattr(crossed, "run_deck", lambda folder, name, body: bodies.append(body))
+    crossed.bench_deck(ROOT, "deser4_framing")
+    assert "$ROOT" not in bodies[0]
+    assert f"shell sh {ROOT}/benches/cpu_seconds.sh" in bodies[0]
