@@ -69,7 +69,8 @@ def test_report_marks_a_missing_corner_and_a_missed_row():
     results["framing"]["2"] = (runs, verdicts)
     rows = [("deser4_framing", "framing", "framing_errors", "at most 0", "points")]
     walls = {bench: {scale: 60.0 for scale in wire2.SCALES} for bench in wire2.BENCHES}
-    text = wire2.report(results, rows, "abc1234", walls)
+    sources = {bench: "abc1234" for bench in wire2.BENCHES}
+    text = wire2.report(results, rows, sources, walls)
     assert "0 / 0" not in text
     assert "no run / 14" in text
     assert "``deser4_framing``: no reason is recorded yet" in text
