@@ -31,8 +31,8 @@ EXTRA = {
 REASONS = {}
 
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) wire_scale=(?P<scale>[\d.]+): (?P<figures>.*)$")
-ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<value>.+?) at (?P<where>\S+ wire_scale=[\d.]+)"
-                      r"(?:; .*)?$")
+ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<rest>.+)$")
+WHERE = re.compile(r"^(?P<value>.*?):? at (?P<where>\S+ wire_scale=[\d.]+)")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
@@ -45,13 +45,15 @@ def scale_name(text):
 
 
 def figures(text):
-    """'a=1, b=2.5' as {'a': 1.0, 'b': 2.5}; any other item fails."""
+    """'a=1, b=2.5, c=1e-9..2e-9' as {'a': 1.0, 'b': 2.5, 'c': (1e-9, 2e-9)}, a vector given by its
+    first and last values; any other item fails."""
     values = {}
     for item in text.split(", "):
         name, equals, value = item.partition("=")
-        if not equals or not name.isidentifier() or not NUMBER.match(value):
+        ends = value.split("..")
+        if not equals or not name.isidentifier() or len(ends) > 2 or not all(NUMBER.match(end) for end in ends):
             raise ValueError(f"figure {item!r} is not name=number")
-        values[name] = float(value)
+        values[name] = float(ends[0]) if len(ends) == 1 else (float(ends[0]), float(ends[1]))
     return values
 
 
@@ -70,7 +72,9 @@ def read_sim(text, bench):
             continue
         row = ROW_LINE.match(line)
         if row:
-            rows[row["row"]] = (row["status"], row["value"], row["where"])
+            where = WHERE.match(row["rest"])
+            rows[row["row"]] = ((row["status"], where["value"], where["where"]) if where
+                                else (row["status"], row["rest"], ""))
     return runs, rows
 
 
@@ -116,9 +120,11 @@ def cell(runs, key, figure):
     if run is None:
         return "no run"
     if isinstance(run, str):
-        return "unread"
+        return "failed"
     if figure not in run:
         return "no value"
+    if isinstance(run[figure], tuple):
+        return "{:.4g}..{:.4g}".format(*run[figure])
     return f"{run[figure]:.4g}"
 
 
@@ -149,7 +155,10 @@ def report(results, rows, sources, walls):
         line = [f"``{row}``", f"{limit} {unit}".strip()]
         for scale in SCALES:
             verdict = results[bench][scale][1].get(row)
-            line += [f"{verdict[1]} at {verdict[2].split()[0]}", verdict[0]] if verdict else ["no verdict", " "]
+            if verdict:
+                line += [f"{verdict[1]} at {verdict[2].split()[0]}" if verdict[2] else verdict[1], verdict[0]]
+            else:
+                line += ["no verdict", " "]
         lines.append(line)
     text += list_table(["Row", "Limit", "Worst, wire_scale 1", "Verdict", "Worst, wire_scale 2", "Verdict"],
                        lines, [22, 14, 20, 14, 20, 14]) + "\n"
@@ -159,6 +168,12 @@ def report(results, rows, sources, walls):
     if missed:
         text += "Rows not met at one scale or both:\n\n"
         text += "".join(f"* ``{row}``: {REASONS.get(row, 'no reason is recorded yet')}\n" for row in missed) + "\n"
+
+    failed = [f"* {bench} at {corner}, wire_scale {scale}: {run.split(': ', 1)[-1]}\n"
+              for bench in BENCHES for scale in SCALES
+              for (corner, _), run in sorted(results[bench][scale][0].items()) if isinstance(run, str)]
+    if failed:
+        text += "Runs that printed no figures, as signoff sim reported them:\n\n" + "".join(failed) + "\n"
 
     text += "Figures by corner\n-----------------\n\nEach cell gives the figure with wire_scale 1, then 2.\n\n"
     for bench in BENCHES:
@@ -170,14 +185,18 @@ def report(results, rows, sources, walls):
                  for name in names]
         text += f"{bench}\n{'~' * len(bench)}\n\n" + list_table(["Figure", *CORNERS], lines) + "\n"
 
-    text += "CPU time\n--------\n\n"
+    text += ("CPU time\n--------\n\nCPU minutes are those that the runs with figures printed; signoff sim runs a "
+             "bench's corners side by side, and make wire2 runs the four benches together.\n\n")
     lines = []
     for bench in BENCHES:
         line = [bench, sources[bench]]
         for scale in SCALES:
             runs = [run for run in results[bench][scale][0].values() if isinstance(run, dict)]
+            if not results[bench][scale][0]:
+                line += ["not run", "not run"]
+                continue
             try:
-                line.append(f"{sum(cpu_minutes(run) for run in runs):.1f}")
+                line.append(f"{sum(cpu_minutes(run) for run in runs):.1f} in {len(runs)} runs")
             except ValueError:
                 line.append("not printed")
             line.append(f"{walls[bench][scale] / 60:.1f}")
@@ -219,10 +238,16 @@ def main():
     results, sources, walls, problems = {}, {}, {bench: {} for bench in BENCHES}, []
     for bench in BENCHES:
         results[bench] = {}
-        sources[bench] = (OUTPUT / f"{bench}.source").read_text().strip()
+        source = OUTPUT / f"{bench}.source"
+        sources[bench] = source.read_text().strip() if source.is_file() else "not run"
         for scale in SCALES:
-            walls[bench][scale] = float((OUTPUT / f"{bench}_wire_scale_{scale}.wall").read_text())
-            runs, verdicts = read_sim((OUTPUT / f"{bench}_wire_scale_{scale}.log").read_text(), bench)
+            log, wall = (OUTPUT / f"{bench}_wire_scale_{scale}.{kind}" for kind in ("log", "wall"))
+            if not (log.is_file() and wall.is_file()):
+                problems.append(f"{bench} wire_scale {scale}: no run kept in {OUTPUT.relative_to(ROOT)}")
+                results[bench][scale], walls[bench][scale] = ({}, {}), float("nan")
+                continue
+            walls[bench][scale] = float(wall.read_text())
+            runs, verdicts = read_sim(log.read_text(), bench)
             results[bench][scale] = (runs, verdicts)
             for corner in CORNERS:
                 run = runs.get((corner, scale))

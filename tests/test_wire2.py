@@ -19,9 +19,10 @@ Not a sign-off. Schematic of slicer, deser4; runs in build/signoff/domcap.sim.fr
 
 def test_figures_of_a_run_line():
     assert wire2.figures("a=1, b=-2.5e-3, c=40") == {"a": 1.0, "b": -2.5e-3, "c": 40.0}
+    assert wire2.figures("at=4.6e-10..2.1e-08, d=3") == {"at": (4.6e-10, 2.1e-08), "d": 3.0}
 
 
-@pytest.mark.parametrize("text", ["a=1, b=", "a=1,b=2", "a=x", "=3", "a 1", "a=1, 2b=3"])
+@pytest.mark.parametrize("text", ["a=1, b=", "a=1,b=2", "a=x", "=3", "a 1", "a=1, 2b=3", "a=1..", "a=1..2..3"])
 def test_garbled_figures_fail(text):
     with pytest.raises(ValueError):
         wire2.figures(text)
@@ -35,10 +36,17 @@ def test_runs_and_verdicts_of_one_bench():
     assert rows == {"deser4_framing": ("missed on the schematic", "14 points (at most 0)", "ss_hot wire_scale=2.0")}
 
 
+def test_verdict_of_a_row_without_values():
+    text = ("row deskew_step, not measured: 2 of 5 runs gave no value: at ss_cold wire_scale=2.0, the measure "
+            "at found nothing\nrow odd_row, error\n")
+    _, rows = wire2.read_sim(text, "deskew")
+    assert rows == {"deskew_step": ("not measured", "2 of 5 runs gave no value", "ss_cold wire_scale=2.0")}
+
+
 def test_a_garbled_run_is_kept_as_its_line():
     runs, _ = wire2.read_sim("lane tt wire_scale=1.0: bit_errors=zero\n", "lane")
     assert isinstance(runs[("tt", "1")], str)
-    assert wire2.cell(runs, ("tt", "1"), "bit_errors") == "unread"
+    assert wire2.cell(runs, ("tt", "1"), "bit_errors") == "failed"
     assert wire2.cell(runs, ("ss_cold", "1"), "bit_errors") == "no run"
 
 
@@ -75,3 +83,12 @@ def test_report_marks_a_missing_corner_and_a_missed_row():
     assert "no run / 14" in text
     assert "``deser4_framing``: no reason is recorded yet" in text
     assert "14 points (at most 0) at ss_hot" in text
+
+
+def test_report_lists_a_run_without_figures():
+    text = "deskew ss_hot wire_scale=2.0: the measure at found nothing; see run.log\n"
+    results = {bench: {scale: ({}, {}) for scale in wire2.SCALES} for bench in wire2.BENCHES}
+    results["deskew"]["2"] = wire2.read_sim(text, "deskew")
+    walls = {bench: {scale: 60.0 for scale in wire2.SCALES} for bench in wire2.BENCHES}
+    report = wire2.report(results, [], {bench: "abc1234" for bench in wire2.BENCHES}, walls)
+    assert "* deskew at ss_hot, wire_scale 2: the measure at found nothing; see run.log" in report
