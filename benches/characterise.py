@@ -35,7 +35,8 @@ STEERED = (1, 2, 3, 4)
 # clock and transmit paths: word 1 carries a pulse of two ones from b0
 PATH_WORD = 1
 PATH_BITS = [0] * 8 + [1, 1, 0, 0, 0, 0, 0, 0] + [0] * 8
-PATH_STOP = 1150e-12
+# a source period past the pulse's end, which the transmit spine moves to 1160 ps at ss_hot
+PATH_STOP = 1310e-12
 CLOCK_PLATE_CYCLES = 6
 
 # slicer trials
@@ -509,6 +510,7 @@ def path_deck(clock_level):
     text += parked_slicers("amp", "vdd_rx")
     text += ("\n* clock group\n"
              "Xclock clk_in clkb_in settle tx_clk tx_clkb tx_clk3g2 tx_clk1g6\n"
+             "+ tx_clk_near tx_clkb_near tx_clk3g2_near tx_clk1g6_near\n"
              "+ rx_clk rx_clkb rx_strobe rx_clk_near rx_clkb_near rx_strobe_near rx_clk800\n"
              "+ vdd_ctx vdd_crx 0 clk_group\n")
     text += "\n* the other 15 bits on the transmit clocks, every bit on the receive clocks\n"

@@ -77,7 +77,7 @@ ROWS = {
                 ("ref_dac", "ref_dac_high_fraction", Limit(SPAN[1] - STEP))],
     "transmit": [("tx_mux4 x2, tx_mux2, tx_driver", "serial_errors", Limit(high=0)),
                  ("tx_mux4 x2, tx_mux2, tx_driver", "serial_bits", Limit(64)),
-                 ("clk_buf", "tx_clock_duty_pct", Limit(48, 52)),
+                 ("clk_buf spine", "tx_clock_duty_pct", Limit(48, 52)),
                  ("clk_rx", "clk_rx_duty_pct", Limit(48, 52)),
                  ("clk_rx, clk_buf spine", "rx_clock_duty_pct", Limit(48, 52)),
                  ("clk_div2", "divider_duty_pct", Limit(48, 52)),
@@ -272,6 +272,7 @@ def transmit_deck(stream, clock_level, stop):
     text += "Xamp rx settle amp vdd 0 rx_amp\n" + stimulus.inverter("amp_load", "amp", 16, "vdd_dummy")
     text += ("\n* clock group\n"
              "Xclock clk_in clkb_in settle tx_clk tx_clkb tx_clk3g2 tx_clk1g6\n"
+             "+ tx_clk_near tx_clkb_near tx_clk3g2_near tx_clk1g6_near\n"
              "+ rx_clk rx_clkb rx_strobe rx_clk_near rx_clkb_near rx_strobe_near rx_clk800\n"
              "+ vdd vdd 0 clk_group\n")
     text += "\n* the other 15 bits on the transmit clocks, every bit on the receive clocks\n"

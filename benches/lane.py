@@ -109,7 +109,8 @@ def lane_deck(params, settings, stream, clock_plate, stop):
              "+ strobe_sel ve0 ve1 ve2 ve3 ve4 ve5 ve6 vo0 vo1 vo2 vo3 vo4 vo5 vo6\n"
              "+ ke0 ke1 ke2 ke3 ke4 ke5 ko0 ko1 ko2 ko3 ko4 ko5\n"
              "+ qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3\n"
-             "+ tx_clk tx_clkb tx_clk3g2 tx_clk1g6 rx_clk rx_clkb rx_strobe rx_clk_near rx_clkb_near rx_strobe_near rx_clk800\n"
+             "+ tx_clk tx_clkb tx_clk3g2 tx_clk1g6 tx_clk_near tx_clkb_near tx_clk3g2_near tx_clk1g6_near\n"
+             "+ rx_clk rx_clkb rx_strobe rx_clk_near rx_clkb_near rx_strobe_near rx_clk800\n"
              "+ vdd_tx vdd_rx vdd_ctx vdd_crx 0 lane\n")
     text += "\n* receive logic inputs\n"
     text += "".join(stimulus.inverter(f"logic_{name}", name, 2, "vdd_dummy")
@@ -329,6 +330,8 @@ def main():
         "energy_tx_pj_per_bit": joules["tx"] / PRBS_BITS * 1e12,
         "energy_rx_pj_per_bit": joules["rx"] / PRBS_BITS * 1e12,
         "energy_clock_pj_per_bit": (joules["ctx"] + joules["crx"]) / SHARED_OVER / PRBS_BITS * 1e12,
+        "energy_tx_clock_pj_per_bit": energy.energy_per_bit(0.0, joules["ctx"], SHARED_OVER, PRBS_BITS) * 1e12,
+        "energy_rx_clock_pj_per_bit": energy.energy_per_bit(0.0, joules["crx"], SHARED_OVER, PRBS_BITS) * 1e12,
         "baseline_drift_mv": max(drift.values()) * 1e3,
         "baseline_drift_idle_low_mv": drift["low"] * 1e3,
         "baseline_drift_idle_high_mv": drift["high"] * 1e3,

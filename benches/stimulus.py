@@ -153,13 +153,17 @@ def dummy(name, node, bits, supply="vdd_dummy"):
     return inverter("dum_" + name.replace(":", "_"), node, fins, supply)
 
 
-def clock_loads(receive_bits):
-    """Clock pin loads of the bits a deck does not hold: 15 on the transmit clocks, and receive_bits on
-    the receive clocks, NEAR_BITS of them on the near taps."""
-    text = "".join(dummy(name, name, 15) for name in ("tx_clk", "tx_clkb", "tx_clk3g2", "tx_clk1g6"))
-    for name in ("rx_clk", "rx_clkb", "rx_strobe"):
-        text += dummy(f"{name}:near", f"{name}_near", NEAR_BITS)
-        text += dummy(f"{name}:far", name, receive_bits - NEAR_BITS)
+def clock_loads(receive_bits, transmit_bits=15):
+    """Clock pin loads of the bits a deck does not hold on both spines, NEAR_BITS of them on the near
+    taps and the rest at the far end beside the deck's own bit."""
+    text = ""
+    for names, bits in ((("tx_clk", "tx_clkb", "tx_clk3g2", "tx_clk1g6"), transmit_bits),
+                        (("rx_clk", "rx_clkb", "rx_strobe"), receive_bits)):
+        if not NEAR_BITS < bits <= 16:
+            raise ValueError(f"{bits} bits on the clock spine, not {NEAR_BITS + 1} to 16")
+        for name in names:
+            text += dummy(f"{name}:near", f"{name}_near", NEAR_BITS)
+            text += dummy(f"{name}:far", name, bits - NEAR_BITS)
     return text
 
 

@@ -648,3 +648,22 @@ ss_hot, ff_cold and ff_hot; eye width 0.88, 0.77, 0.77, 0.91 and 0.91 UI to 0.89
 baseline drift fell from 5.54 mV at ff_cold (idle high) to at most 2.58 mV at any corner, so most of what
 "Plate mid level wandering with PRBS7" followed was the neighbours' PRBS7 coupled through the typed-in
 3 fF at full swing, not the plate's own wander; the row is met and no longer pending.
+
+Transmit spine and the tx_mux2 capture
+--------------------------------------
+
+The first transmit spine drove each ladder straight from the clock-site buffers, which also clock the
+dividers and the forwarded clock's tx_mux2. tx_mux2 captures tx_mux4's output on the rising edge of tx_clk,
+and at ss_hot that edge now fell 76 to 80 ps after a tx_clk3g2 edge against 98 to 101 ps with the other
+bits' loads lumped on the site nets. It came 2.8 ps after the last change of tx_mux4's output, and the
+transmit deck of benches/crossed.py at the locked ss_hot corner sent 7 errors in 64 bits (0 before the
+spine). tx_clk and tx_clkb now take a root buffer of their own after the dividers' tap, as tx_clk3g2 and
+tx_clk1g6 take one after their dividers, and the site buffers drive only the dividers, the forwarded clock's
+tx_mux2 and the two root buffers. The capture then falls 122 to 125 ps after a tx_clk3g2 edge at ss_hot, 135
+to 136 ps at tt and 141 ps at ff_cold. That leaves 47.7 ps after the output settles at ss_hot and 39.5 ps
+before it next changes at ff_cold, where the lumped loads left 29.2 ps of set-up at ss_hot (the transmit
+deck with tx_mux4's outputs saved over 4 ns, schematic). The transmit deck now sends its 64 bits without
+error at all five locked corners, with tx_clk's duty at the far end between 49.9 and 51.4 %.
+
+The spine also delays the characterisation's path pulse, whose end fell at 1160 ps at ss_hot, past the
+path deck's stop at 1150 ps. The deck now runs to 1310 ps.

@@ -254,8 +254,19 @@ and rerun under other solver settings.
      - The transmit clocks carried 0.15 fF of wire each while the receive spine carries 128 fF a net, so
        the transmit distribution, about 0.005 pJ/bit, and the far bit's timing were missing.
      - major
-     - A transmit spine like the receive spine.
-     - Comes with the plate geometry and wire loads: ``lane.energy`` and the PRBS rows with the spine.
+     - Each transmit clock reaches the bits over a spine like the receive one: a root clk_buf, a 128 ohm
+       ladder with 32 fF at each end to the near tap, a repeater clk_buf and a second ladder to the far
+       end, where the lane's bit sits. The dividers and the forwarded clock's tx_mux2 stay on the clock-site
+       buffers. The benches put 12 of the other bits on the near taps and 3 at the far end, on their own
+       supply. tx_clk and tx_clkb take their own root buffer behind the dividers' tap, or tx_mux2's
+       capture fails at ss_hot (doc/design_notes.rst, "Transmit spine and the tx_mux2 capture").
+       ``lane.energy_tx_clock_pj_per_bit`` prints the vdd_ctx share over 16.
+     - ``lane.energy`` and the PRBS rows with the spine, run at tt and ss_cold: 0 errors in 127 bits, eyes
+       of 249 and 215 mV, 0.89 and 0.80 UI, centring errors 5.5 and 6.4 ps, energy 0.109 and 0.094 pJ/bit
+       with the vdd_ctx share 0.011 (lane bench, schematic). ss_hot, ff_cold and ff_hot ran the
+       transmit deck of benches/crossed.py only (0 errors in 64 bits). tests/test_netlists.py checks that
+       every clock of clk_group runs through a spine, tests/test_characterise_stimulus.py how the other
+       bits' loads are split.
    * - L9
      - The lane's operating point was not unique: with the sparse solver 136 nets (latch states) started
        in the other state, the plate sat 200 mV lower and 5 bits differed.

@@ -78,3 +78,39 @@ def test_plate_parameters_need_a_geometry_the_table_holds(monkeypatch):
         stimulus.plate_parameters()
     with pytest.raises(stimulus.DeckError):
         stimulus.plate_parameters({"gap_um": 100.0, "offset_um": 8.75})
+
+
+def load_fins(text):
+    """Gate fins of the n device that each clock net carries."""
+    fins = {}
+    for line in text.splitlines():
+        name, _, gate, _, _, model, *rest = line.split()
+        if model == "nmos_lvt":
+            fins[gate] = fins.get(gate, 0) + int(dict(item.split("=") for item in rest)["nfin"])
+    return fins
+
+
+def test_clock_loads_split_between_near_taps_and_far_ends():
+    fins = load_fins(stimulus.clock_loads(16))
+    assert fins == {"tx_clk_near": 96, "tx_clk": 24, "tx_clkb_near": 96, "tx_clkb": 24,
+                    "tx_clk3g2_near": 48, "tx_clk3g2": 12, "tx_clk1g6_near": 48, "tx_clk1g6": 12,
+                    "rx_clk_near": 36, "rx_clk": 12, "rx_clkb_near": 36, "rx_clkb": 12,
+                    "rx_strobe_near": 12, "rx_strobe": 4}
+
+
+def test_clock_loads_follow_each_spine_own_count():
+    fins = load_fins(stimulus.clock_loads(15, transmit_bits=16))
+    assert fins["tx_clk"] == 32 and fins["rx_clk"] == 9
+    assert fins["tx_clk_near"] == 96 and fins["rx_clk_near"] == 36
+
+
+def test_clock_loads_sit_on_their_own_supply():
+    for line in stimulus.clock_loads(15).splitlines():
+        supply = line.split()[3]
+        assert supply in ("0", "vdd_dummy") and "vdd_ctx" not in line and "vdd_crx" not in line
+
+
+@pytest.mark.parametrize("receive_bits, transmit_bits", [(12, 15), (15, 12), (17, 15), (15, 17), (0, 15)])
+def test_clock_loads_refuse_a_count_the_spine_cannot_hold(receive_bits, transmit_bits):
+    with pytest.raises(ValueError):
+        stimulus.clock_loads(receive_bits, transmit_bits)

@@ -118,3 +118,51 @@ def test_garbled_lines_fail():
 def test_comments_and_control_are_not_devices():
     text = "* Nfoo a b c d nmos_lvt nfin=1\n.control\nnoise v(out) vin\n.endc\nR1 a b 1k\n"
     assert device_lines(text) == []
+
+
+def instances(text):
+    """(name, nodes) of every element of a subcircuit, continuations joined."""
+    elements = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and elements:
+            elements[-1] = (elements[-1][0], elements[-1][1] + line[1:].split())
+        elif line and line[0].upper() in "RCXN":
+            elements.append((line.split()[0], line.split()[1:]))
+    return elements
+
+
+def spine_stages(elements, far):
+    """Nets from a clock's far end back to its root: a clk_buf, a resistor, a clk_buf, a resistor."""
+    def resistor_from(node):
+        found = [nodes[:2] for name, nodes in elements if name[0] in "Rr" and node in nodes[:2]]
+        assert len(found) == 1, f"{node}: {len(found)} resistors"
+        return [other for other in found[0] if other != node][0]
+
+    def buffer_driving(node):
+        found = [nodes[0] for name, nodes in elements if nodes[-1] == "clk_buf" and nodes[1] == node]
+        assert len(found) == 1, f"{node}: driven by {len(found)} clk_buf"
+        return found[0]
+
+    repeated = resistor_from(far)
+    near = buffer_driving(repeated)
+    root = resistor_from(near)
+    return root, near, repeated
+
+
+@pytest.mark.parametrize("clock", ["tx_clk", "tx_clkb", "tx_clk3g2", "tx_clk1g6", "rx_clk", "rx_clkb", "rx_strobe"])
+def test_every_group_clock_runs_through_a_spine(clock):
+    elements = instances((ROOT / "netlist" / "clk_group.sp").read_text().split(".subckt clk_group", 1)[1])
+    root, near, repeated = spine_stages(elements, clock)
+    assert near == f"{clock}_near"
+    for node in (root, near, repeated, clock):
+        loads = [name for name, nodes in elements if name[0] in "Cc" and nodes[0] == node]
+        assert len(loads) == 1, f"{node}: {loads}"
+    # the dividers and the forwarded clock stay at the clock site, on the root
+    assert [name for name, nodes in elements if name[0] in "Xx" and clock in nodes[:-1]] == []
+
+
+def test_spine_stages_find_a_missing_repeater():
+    elements = instances("Rw1 root near 128\nRw2 rep far 128\nXbuf root2 rep vdd vss clk_buf\n")
+    with pytest.raises(AssertionError):
+        spine_stages(elements, "far")

@@ -137,7 +137,7 @@ ngspice's devices add no noise in transient.
 | model eye height against transistors (%) | 20 | 0.3 | 1.4 | 0.6 | 3.8 | 5.3 |
 | sampling margin, even / odd (mV) | | 121 / 122 | 103 / 104 | 95 / 99 | 134 / 130 | 129 / 125 |
 | centring error (ps) | 10 | 4.2 | 4.6 | 7.4 | 1.2 | 4.1 |
-| energy, transmit and receive, clock over 16 bits (pJ/bit) | 0.6 at tt | 0.101 | 0.083 | 0.083 | 0.119 | 0.119 |
+| energy, transmit and receive, clock over 16 bits (pJ/bit) | 0.6 at tt | 0.109 | 0.094 | 0.083 | 0.119 | 0.119 |
 | plate baseline drift, idle low / idle high (mV) | 5 | 0.93 / 0.92 | 2.58 / 2.52 | 1.64 / 1.66 | 1.49 / 1.60 | 2.01 / 2.01 |
 | rx_amp gain | 0.8 to 1.3 | 1.06 | 1.08 | 1.05 | 1.06 | 1.02 |
 | rx_amp linearity over 200 mV either side (%) | 10 | 3.0 | 2.3 | 5.7 | 2.4 | 4.9 |
@@ -154,10 +154,18 @@ ngspice's devices add no noise in transient.
 | deser4 framing errors, 8 strobe phases, both strobe_sel, odd skew -39 and +39 ps | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Bold figures miss their limit and are listed in `signoff/pending` with their reasons; the slicer decision
-time is a project row from the design review, not a row of the specification. At tt
-the transmit side takes 0.017 pJ/bit, the receive side 0.073 pJ/bit and one sixteenth of the clock path
-0.011 pJ/bit. The lane holds 1,350 transistors, and the bench adds 38 as the receive logic's inputs and the
-other 15 bits' clock loads; its deck ran 210 UI in 404 to 436 CPU seconds, 1.9 to 2.1 CPU seconds a bit.
+time is a project row from the design review, not a row of the specification.
+
+The energy at tt and ss_cold comes from two later lane bench runs (`signoff sim signoff/domcap.toml lane`)
+with the transmit clock spine. The energy at the other three corners and every other figure of the table
+predate it. At tt the transmit side takes 0.017 pJ/bit, the receive side 0.073 pJ/bit and one sixteenth of
+the clock path 0.018 pJ/bit, of which 0.011 is drawn from vdd_ctx (the forwarded clock's transmitter and
+the transmit dividers and spine) and 0.007 from vdd_crx (clk_rx and the receive dividers and spine). At
+ss_cold the same parts take 0.016, 0.061 and 0.018 (0.011 and 0.007) pJ/bit. The lane holds 1,374
+transistors, and the bench adds 46 as the receive logic's inputs and the other 15 bits' clock loads on both
+spines. Before the transmit spine the deck ran 210 UI in 404 to 436 CPU seconds in CI, 1.9 to 2.1 CPU
+seconds a bit. With it the tt and ss_cold decks ran 211 and 212 UI in 491 and 490 CPU seconds on a busier
+machine (2.3 CPU seconds a bit), and the two benches took 12.3 and 12.8 CPU minutes.
 The tt deck at a 2 ps step, run with the sparse solver in place of KLU, received the same 192 bits as with
 KLU.
 
