@@ -157,6 +157,55 @@ within the reset and left 40 mV between them. A 2-fin equaliser and a 2-fin prec
 resolution test's alternating 20 mV input had hidden it; the slicer bench now stops when the flip moves by
 more than 2 mV after a forced decision (memory_mv).
 
+Slicer decision memory with doubled wire loads
+----------------------------------------------
+
+With every wire load doubled the slicer bench stops at ss_cold, where the flip moves by 2.13 mV with the
+previous decision, and at ss_hot, where at the low-end probe (0.114 V) every test after a forced 1 reads 1
+and every test after a forced 0 reads 0 over the whole 4 mV window. Two effects of opposite sign add up.
+
+The first is a late decision. At ss_hot with wire_scale 2, q crosses vdd/2 70 ps after the clock's mid-rise
+for 60 mV and 80 to 90 ps for 3 mV or less, after the clock has fallen. The SR latch still holds the
+previous bit when the bench reads q, and the deser4 would read it at about the same time, so the flip moves
+towards the previous decision. For 60 mV the clock inverter takes 13 ps, the rise nodes 14 ps, the fall nodes
+5 ps, the latch outputs 17 ps and the SR latch 21 ps. At the low end of the span only the pmos pair
+amplifies, and 2 mV at the input leaves 2.7 mV between the fall nodes when the injectors open. The latch
+then regenerates with a time constant of about 8.5 ps while its outputs sit near 0.3 V, where both SR
+latch inputs are half on.
+
+The second is residue of the reset, and it moves the flip the other way. The latch's pmos sources (source1,
+source2) float during the reset and decay below threshold, and the side whose latch pmos turned off later
+is still about 5 mV higher at the next rising edge, which favours the other decision. At ss_hot with
+wire_scale 1 the decision that q holds at the next rising edge moves by about 2 mV against the previous
+bit, and the bench's 0.63 mV there is the difference of the two effects. An equaliser on the reset
+residue alone would therefore raise the memory at wire_scale 1.
+
+The attempts were run on a deck with one slicer fed through 200 ohm at 0.114 V, a forced decision of 60 mV
+of either sign before every test, tests 0.5 mV apart within 3 mV, and the bench's reading of q. "Read" is
+the flip's move as the bench reads it, "held" the move of the decision that q holds at the next rising
+edge. A negative move is against the previous bit. The deck is not kept in the tree, and neither the
+threshold error nor the resolution deck was run on the variants.
+
+=========================================================  ==========  ============  ==============  ============
+Variant (each includes the one above it)                   60 mV (ps)  Read ss_hot   Held ss_hot     Read ss_cold
+=========================================================  ==========  ============  ==============  ============
+Present slicer                                             70          above 3 mV    -1.5 mV         about 2 mV
+Latch nmos 5, latch pmos 8, injectors 9 fins               70          -1.5 mV       below -3 mV     0.25 mV
+2-fin nmos equaliser on source1 and source2 in reset       67          above 3 mV    1.75 mV         1.5 mV
+SR buffers 6/2 fins, set pmos 8, clock nmos 10             61          above 3 mV    above 3 mV      1 mV
+2-fin out1/out2 equaliser, 5-fin latch reset               62          above 2.4 mV  within 0.25 mV  1.25 mV
+Set pmos back to 5, clear nmos 6, rise kicks 0.9 fF        64          2.25 mV       within 0.25 mV  1 mV
+=========================================================  ==========  ============  ==============  ============
+
+The 60 mV column is the clock-to-q at ss_hot with wire_scale 2. The fourth row shows that the larger latch
+outputs kept 10 mV of the previous bit through the 3-fin reset, and the fifth row that the two equalisers
+and the 5-fin reset remove the residue within the deck's 0.5 mV step. The last variant on the slicer bench
+gave a memory of 2.00 mV at ss_hot (low-end probe) and 2.38 mV at ss_cold (mid-span probe), both with
+wire_scale 2, against more than 4 mV and 2.13 mV for the present slicer. What remains is the late decision,
+the slicer's resolution problem in another form. A 2 mV input must set q within about 77 ps of the clock's
+mid-rise at ss_hot with wire_scale 2, and the fastest variant took about 82 ps. The slicer is unchanged, and
+the slicer bench with wire_scale 2 fails at ss_cold and ss_hot for this reason.
+
 Slicer mismatch amplified by the clocked pull-downs
 ---------------------------------------------------
 
