@@ -234,6 +234,7 @@ Python packages of requirements.txt (numpy, pytest, matplotlib) before any targe
 | `make lane` | builds the model, runs the lane bench at tt (characterise, train 16 bits on the model, run the transistor lane on bit 0's codes, compare with the model) and writes `doc/eye_tt.png` |
 | `make test` | runs the unit tests, builds the model, runs `signoff run signoff/domcap.toml` and prints `signoff/pending` |
 | `make plates` | draws the plate and array geometry of the group on M9 (GDS in `build/plates/`), and rewrites the coupling table `layout/coupling.txt`, `doc/plates.png` and `doc/coupling.png` |
+| `make wire2` | runs the lane, deskew, slicer and framing benches at the five corners with every wire load at wire_scale 1 and 2 (signoff sim), and writes `doc/wire2.rst` from what they printed; not part of CI, and it exits non-zero while a run prints no figures |
 | `make crossed` | runs the leaf-block benches (rx_amp, ref_dac, transmit and clocks, front end, slicer, deskew, deser4) at the six corners that the specification's ranges allow and the locked set leaves out, such as ss at 0.735 V and ff with resistors and capacitors at +20%, and writes `build/crossed/results.md`; not part of CI |
 
 `make unit` and `make signoff` run the two halves of `make test` alone. The logic bench runs on parameter
