@@ -1,17 +1,17 @@
 deskew code sweep, codes 63 down to 0 on a running clock
-.param period=156.25p binary_phase=150p unit_phase=150p unit_slope=44p
+.param period=156.25p binary_phase=150p unit_phase=140p unit_slope=65p
 .param high_phase={period/2}
 .param edges_per_code=2
 * a 2 ps maximum step moved every step by at most 0.02 ps and every delay by at most 0.29 ps against
 * 1 ps at ss_hot, in half the cpu
 .param tran_max_step=2p
-.param edges={4+63*edges_per_code+7}
+.param edges={4+63*edges_per_code+14}
 .csparam half={vdd/2}
 .csparam period={period}
 .csparam edges={edges}
 .csparam edges_per_code={edges_per_code}
 .csparam tran_max_step={tran_max_step}
-.csparam stop_time={edges*period+400p}
+.csparam stop_time={edges*period+600p}
 
 Vsupply vdd 0 {vdd}
 
@@ -28,12 +28,13 @@ Nother_p other in vdd vdd pmos_lvt l=20n nfin=9 asej=1.3122e-14 adej=1.3122e-14 
 Nother_n other in 0 0 nmos_lvt l=20n nfin=9 asej=1.3122e-14 adej=1.3122e-14 psej=1.458e-06 pdej=1.458e-06
 Cwother other 0 {0.15f*cap_scale*wire_scale}
 
-* code, from 63 down, edges_per_code clock edges a code and one more for the first code under
+* code, from 63 down, edges_per_code clock edges a code and two more for the first code under
 * each value of c5..c3; at ss the line's delay still follows the edge before by about a fifth of
 * their difference, so the last edge of a code is the one measured. c0..c2 change once an edge
-* has left line2 and line3, and each unit once it has left the unit's taps at ss_hot and before
-* the next edge reaches them. edges_per_code=1 takes about half the run and reads up to 1 ps off
-* at ss_hot, which is enough for the model's table
+* has left line2 and line3, and each unit once it has left the unit's taps at ss_hot with doubled
+* wire loads; at ff the next edge may be on them then, so the new code's edges before the measured
+* one settle the line. edges_per_code=1 takes about 0.56 of the run and reads within 0.2 ps of two
+* edges a code at ff_cold and ss_hot
 Vc0 c0_source 0 pwl(0 {vdd} {4*period+binary_phase-5p} {vdd} {4*period+binary_phase+5p} 0
 + {(4+1*edges_per_code)*period+binary_phase-5p} 0 {(4+1*edges_per_code)*period+binary_phase+5p} {vdd}
 + {(4+2*edges_per_code)*period+binary_phase-5p} {vdd} {(4+2*edges_per_code)*period+binary_phase+5p} 0
@@ -42,136 +43,136 @@ Vc0 c0_source 0 pwl(0 {vdd} {4*period+binary_phase-5p} {vdd} {4*period+binary_ph
 + {(4+5*edges_per_code)*period+binary_phase-5p} 0 {(4+5*edges_per_code)*period+binary_phase+5p} {vdd}
 + {(4+6*edges_per_code)*period+binary_phase-5p} {vdd} {(4+6*edges_per_code)*period+binary_phase+5p} 0
 + {(4+7*edges_per_code)*period+binary_phase-5p} 0 {(4+7*edges_per_code)*period+binary_phase+5p} {vdd}
-+ {(4+8*edges_per_code+1)*period+binary_phase-5p} {vdd} {(4+8*edges_per_code+1)*period+binary_phase+5p} 0
-+ {(4+9*edges_per_code+1)*period+binary_phase-5p} 0 {(4+9*edges_per_code+1)*period+binary_phase+5p} {vdd}
-+ {(4+10*edges_per_code+1)*period+binary_phase-5p} {vdd} {(4+10*edges_per_code+1)*period+binary_phase+5p} 0
-+ {(4+11*edges_per_code+1)*period+binary_phase-5p} 0 {(4+11*edges_per_code+1)*period+binary_phase+5p} {vdd}
-+ {(4+12*edges_per_code+1)*period+binary_phase-5p} {vdd} {(4+12*edges_per_code+1)*period+binary_phase+5p} 0
-+ {(4+13*edges_per_code+1)*period+binary_phase-5p} 0 {(4+13*edges_per_code+1)*period+binary_phase+5p} {vdd}
-+ {(4+14*edges_per_code+1)*period+binary_phase-5p} {vdd} {(4+14*edges_per_code+1)*period+binary_phase+5p} 0
-+ {(4+15*edges_per_code+1)*period+binary_phase-5p} 0 {(4+15*edges_per_code+1)*period+binary_phase+5p} {vdd}
-+ {(4+16*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+16*edges_per_code+2)*period+binary_phase+5p} 0
-+ {(4+17*edges_per_code+2)*period+binary_phase-5p} 0 {(4+17*edges_per_code+2)*period+binary_phase+5p} {vdd}
-+ {(4+18*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+18*edges_per_code+2)*period+binary_phase+5p} 0
-+ {(4+19*edges_per_code+2)*period+binary_phase-5p} 0 {(4+19*edges_per_code+2)*period+binary_phase+5p} {vdd}
-+ {(4+20*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+20*edges_per_code+2)*period+binary_phase+5p} 0
-+ {(4+21*edges_per_code+2)*period+binary_phase-5p} 0 {(4+21*edges_per_code+2)*period+binary_phase+5p} {vdd}
-+ {(4+22*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+22*edges_per_code+2)*period+binary_phase+5p} 0
-+ {(4+23*edges_per_code+2)*period+binary_phase-5p} 0 {(4+23*edges_per_code+2)*period+binary_phase+5p} {vdd}
-+ {(4+24*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+24*edges_per_code+3)*period+binary_phase+5p} 0
-+ {(4+25*edges_per_code+3)*period+binary_phase-5p} 0 {(4+25*edges_per_code+3)*period+binary_phase+5p} {vdd}
-+ {(4+26*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+26*edges_per_code+3)*period+binary_phase+5p} 0
-+ {(4+27*edges_per_code+3)*period+binary_phase-5p} 0 {(4+27*edges_per_code+3)*period+binary_phase+5p} {vdd}
-+ {(4+28*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+28*edges_per_code+3)*period+binary_phase+5p} 0
-+ {(4+29*edges_per_code+3)*period+binary_phase-5p} 0 {(4+29*edges_per_code+3)*period+binary_phase+5p} {vdd}
-+ {(4+30*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+30*edges_per_code+3)*period+binary_phase+5p} 0
-+ {(4+31*edges_per_code+3)*period+binary_phase-5p} 0 {(4+31*edges_per_code+3)*period+binary_phase+5p} {vdd}
-+ {(4+32*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+32*edges_per_code+4)*period+binary_phase+5p} 0
-+ {(4+33*edges_per_code+4)*period+binary_phase-5p} 0 {(4+33*edges_per_code+4)*period+binary_phase+5p} {vdd}
-+ {(4+34*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+34*edges_per_code+4)*period+binary_phase+5p} 0
-+ {(4+35*edges_per_code+4)*period+binary_phase-5p} 0 {(4+35*edges_per_code+4)*period+binary_phase+5p} {vdd}
-+ {(4+36*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+36*edges_per_code+4)*period+binary_phase+5p} 0
-+ {(4+37*edges_per_code+4)*period+binary_phase-5p} 0 {(4+37*edges_per_code+4)*period+binary_phase+5p} {vdd}
-+ {(4+38*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+38*edges_per_code+4)*period+binary_phase+5p} 0
-+ {(4+39*edges_per_code+4)*period+binary_phase-5p} 0 {(4+39*edges_per_code+4)*period+binary_phase+5p} {vdd}
-+ {(4+40*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+40*edges_per_code+5)*period+binary_phase+5p} 0
-+ {(4+41*edges_per_code+5)*period+binary_phase-5p} 0 {(4+41*edges_per_code+5)*period+binary_phase+5p} {vdd}
-+ {(4+42*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+42*edges_per_code+5)*period+binary_phase+5p} 0
-+ {(4+43*edges_per_code+5)*period+binary_phase-5p} 0 {(4+43*edges_per_code+5)*period+binary_phase+5p} {vdd}
-+ {(4+44*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+44*edges_per_code+5)*period+binary_phase+5p} 0
-+ {(4+45*edges_per_code+5)*period+binary_phase-5p} 0 {(4+45*edges_per_code+5)*period+binary_phase+5p} {vdd}
-+ {(4+46*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+46*edges_per_code+5)*period+binary_phase+5p} 0
-+ {(4+47*edges_per_code+5)*period+binary_phase-5p} 0 {(4+47*edges_per_code+5)*period+binary_phase+5p} {vdd}
-+ {(4+48*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+48*edges_per_code+6)*period+binary_phase+5p} 0
-+ {(4+49*edges_per_code+6)*period+binary_phase-5p} 0 {(4+49*edges_per_code+6)*period+binary_phase+5p} {vdd}
-+ {(4+50*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+50*edges_per_code+6)*period+binary_phase+5p} 0
-+ {(4+51*edges_per_code+6)*period+binary_phase-5p} 0 {(4+51*edges_per_code+6)*period+binary_phase+5p} {vdd}
-+ {(4+52*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+52*edges_per_code+6)*period+binary_phase+5p} 0
-+ {(4+53*edges_per_code+6)*period+binary_phase-5p} 0 {(4+53*edges_per_code+6)*period+binary_phase+5p} {vdd}
-+ {(4+54*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+54*edges_per_code+6)*period+binary_phase+5p} 0
-+ {(4+55*edges_per_code+6)*period+binary_phase-5p} 0 {(4+55*edges_per_code+6)*period+binary_phase+5p} {vdd}
-+ {(4+56*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+56*edges_per_code+7)*period+binary_phase+5p} 0
-+ {(4+57*edges_per_code+7)*period+binary_phase-5p} 0 {(4+57*edges_per_code+7)*period+binary_phase+5p} {vdd}
-+ {(4+58*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+58*edges_per_code+7)*period+binary_phase+5p} 0
-+ {(4+59*edges_per_code+7)*period+binary_phase-5p} 0 {(4+59*edges_per_code+7)*period+binary_phase+5p} {vdd}
-+ {(4+60*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+60*edges_per_code+7)*period+binary_phase+5p} 0
-+ {(4+61*edges_per_code+7)*period+binary_phase-5p} 0 {(4+61*edges_per_code+7)*period+binary_phase+5p} {vdd}
-+ {(4+62*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+62*edges_per_code+7)*period+binary_phase+5p} 0)
++ {(4+8*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+8*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+9*edges_per_code+2)*period+binary_phase-5p} 0 {(4+9*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+10*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+10*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+11*edges_per_code+2)*period+binary_phase-5p} 0 {(4+11*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+12*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+12*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+13*edges_per_code+2)*period+binary_phase-5p} 0 {(4+13*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+14*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+14*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+15*edges_per_code+2)*period+binary_phase-5p} 0 {(4+15*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+16*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+16*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+17*edges_per_code+4)*period+binary_phase-5p} 0 {(4+17*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+18*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+18*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+19*edges_per_code+4)*period+binary_phase-5p} 0 {(4+19*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+20*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+20*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+21*edges_per_code+4)*period+binary_phase-5p} 0 {(4+21*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+22*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+22*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+23*edges_per_code+4)*period+binary_phase-5p} 0 {(4+23*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+24*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+24*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+25*edges_per_code+6)*period+binary_phase-5p} 0 {(4+25*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+26*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+26*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+27*edges_per_code+6)*period+binary_phase-5p} 0 {(4+27*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+28*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+28*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+29*edges_per_code+6)*period+binary_phase-5p} 0 {(4+29*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+30*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+30*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+31*edges_per_code+6)*period+binary_phase-5p} 0 {(4+31*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+32*edges_per_code+8)*period+binary_phase-5p} {vdd} {(4+32*edges_per_code+8)*period+binary_phase+5p} 0
++ {(4+33*edges_per_code+8)*period+binary_phase-5p} 0 {(4+33*edges_per_code+8)*period+binary_phase+5p} {vdd}
++ {(4+34*edges_per_code+8)*period+binary_phase-5p} {vdd} {(4+34*edges_per_code+8)*period+binary_phase+5p} 0
++ {(4+35*edges_per_code+8)*period+binary_phase-5p} 0 {(4+35*edges_per_code+8)*period+binary_phase+5p} {vdd}
++ {(4+36*edges_per_code+8)*period+binary_phase-5p} {vdd} {(4+36*edges_per_code+8)*period+binary_phase+5p} 0
++ {(4+37*edges_per_code+8)*period+binary_phase-5p} 0 {(4+37*edges_per_code+8)*period+binary_phase+5p} {vdd}
++ {(4+38*edges_per_code+8)*period+binary_phase-5p} {vdd} {(4+38*edges_per_code+8)*period+binary_phase+5p} 0
++ {(4+39*edges_per_code+8)*period+binary_phase-5p} 0 {(4+39*edges_per_code+8)*period+binary_phase+5p} {vdd}
++ {(4+40*edges_per_code+10)*period+binary_phase-5p} {vdd} {(4+40*edges_per_code+10)*period+binary_phase+5p} 0
++ {(4+41*edges_per_code+10)*period+binary_phase-5p} 0 {(4+41*edges_per_code+10)*period+binary_phase+5p} {vdd}
++ {(4+42*edges_per_code+10)*period+binary_phase-5p} {vdd} {(4+42*edges_per_code+10)*period+binary_phase+5p} 0
++ {(4+43*edges_per_code+10)*period+binary_phase-5p} 0 {(4+43*edges_per_code+10)*period+binary_phase+5p} {vdd}
++ {(4+44*edges_per_code+10)*period+binary_phase-5p} {vdd} {(4+44*edges_per_code+10)*period+binary_phase+5p} 0
++ {(4+45*edges_per_code+10)*period+binary_phase-5p} 0 {(4+45*edges_per_code+10)*period+binary_phase+5p} {vdd}
++ {(4+46*edges_per_code+10)*period+binary_phase-5p} {vdd} {(4+46*edges_per_code+10)*period+binary_phase+5p} 0
++ {(4+47*edges_per_code+10)*period+binary_phase-5p} 0 {(4+47*edges_per_code+10)*period+binary_phase+5p} {vdd}
++ {(4+48*edges_per_code+12)*period+binary_phase-5p} {vdd} {(4+48*edges_per_code+12)*period+binary_phase+5p} 0
++ {(4+49*edges_per_code+12)*period+binary_phase-5p} 0 {(4+49*edges_per_code+12)*period+binary_phase+5p} {vdd}
++ {(4+50*edges_per_code+12)*period+binary_phase-5p} {vdd} {(4+50*edges_per_code+12)*period+binary_phase+5p} 0
++ {(4+51*edges_per_code+12)*period+binary_phase-5p} 0 {(4+51*edges_per_code+12)*period+binary_phase+5p} {vdd}
++ {(4+52*edges_per_code+12)*period+binary_phase-5p} {vdd} {(4+52*edges_per_code+12)*period+binary_phase+5p} 0
++ {(4+53*edges_per_code+12)*period+binary_phase-5p} 0 {(4+53*edges_per_code+12)*period+binary_phase+5p} {vdd}
++ {(4+54*edges_per_code+12)*period+binary_phase-5p} {vdd} {(4+54*edges_per_code+12)*period+binary_phase+5p} 0
++ {(4+55*edges_per_code+12)*period+binary_phase-5p} 0 {(4+55*edges_per_code+12)*period+binary_phase+5p} {vdd}
++ {(4+56*edges_per_code+14)*period+binary_phase-5p} {vdd} {(4+56*edges_per_code+14)*period+binary_phase+5p} 0
++ {(4+57*edges_per_code+14)*period+binary_phase-5p} 0 {(4+57*edges_per_code+14)*period+binary_phase+5p} {vdd}
++ {(4+58*edges_per_code+14)*period+binary_phase-5p} {vdd} {(4+58*edges_per_code+14)*period+binary_phase+5p} 0
++ {(4+59*edges_per_code+14)*period+binary_phase-5p} 0 {(4+59*edges_per_code+14)*period+binary_phase+5p} {vdd}
++ {(4+60*edges_per_code+14)*period+binary_phase-5p} {vdd} {(4+60*edges_per_code+14)*period+binary_phase+5p} 0
++ {(4+61*edges_per_code+14)*period+binary_phase-5p} 0 {(4+61*edges_per_code+14)*period+binary_phase+5p} {vdd}
++ {(4+62*edges_per_code+14)*period+binary_phase-5p} {vdd} {(4+62*edges_per_code+14)*period+binary_phase+5p} 0)
 Rc0 c0_source c0 200
 Vc1 c1_source 0 pwl(0 {vdd} {(4+1*edges_per_code)*period+binary_phase-5p} {vdd}
 + {(4+1*edges_per_code)*period+binary_phase+5p} 0 {(4+3*edges_per_code)*period+binary_phase-5p} 0
 + {(4+3*edges_per_code)*period+binary_phase+5p} {vdd} {(4+5*edges_per_code)*period+binary_phase-5p} {vdd}
 + {(4+5*edges_per_code)*period+binary_phase+5p} 0 {(4+7*edges_per_code)*period+binary_phase-5p} 0
-+ {(4+7*edges_per_code)*period+binary_phase+5p} {vdd} {(4+9*edges_per_code+1)*period+binary_phase-5p} {vdd}
-+ {(4+9*edges_per_code+1)*period+binary_phase+5p} 0 {(4+11*edges_per_code+1)*period+binary_phase-5p} 0
-+ {(4+11*edges_per_code+1)*period+binary_phase+5p} {vdd}
-+ {(4+13*edges_per_code+1)*period+binary_phase-5p} {vdd} {(4+13*edges_per_code+1)*period+binary_phase+5p} 0
-+ {(4+15*edges_per_code+1)*period+binary_phase-5p} 0 {(4+15*edges_per_code+1)*period+binary_phase+5p} {vdd}
-+ {(4+17*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+17*edges_per_code+2)*period+binary_phase+5p} 0
-+ {(4+19*edges_per_code+2)*period+binary_phase-5p} 0 {(4+19*edges_per_code+2)*period+binary_phase+5p} {vdd}
-+ {(4+21*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+21*edges_per_code+2)*period+binary_phase+5p} 0
-+ {(4+23*edges_per_code+2)*period+binary_phase-5p} 0 {(4+23*edges_per_code+2)*period+binary_phase+5p} {vdd}
-+ {(4+25*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+25*edges_per_code+3)*period+binary_phase+5p} 0
-+ {(4+27*edges_per_code+3)*period+binary_phase-5p} 0 {(4+27*edges_per_code+3)*period+binary_phase+5p} {vdd}
-+ {(4+29*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+29*edges_per_code+3)*period+binary_phase+5p} 0
-+ {(4+31*edges_per_code+3)*period+binary_phase-5p} 0 {(4+31*edges_per_code+3)*period+binary_phase+5p} {vdd}
-+ {(4+33*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+33*edges_per_code+4)*period+binary_phase+5p} 0
-+ {(4+35*edges_per_code+4)*period+binary_phase-5p} 0 {(4+35*edges_per_code+4)*period+binary_phase+5p} {vdd}
-+ {(4+37*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+37*edges_per_code+4)*period+binary_phase+5p} 0
-+ {(4+39*edges_per_code+4)*period+binary_phase-5p} 0 {(4+39*edges_per_code+4)*period+binary_phase+5p} {vdd}
-+ {(4+41*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+41*edges_per_code+5)*period+binary_phase+5p} 0
-+ {(4+43*edges_per_code+5)*period+binary_phase-5p} 0 {(4+43*edges_per_code+5)*period+binary_phase+5p} {vdd}
-+ {(4+45*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+45*edges_per_code+5)*period+binary_phase+5p} 0
-+ {(4+47*edges_per_code+5)*period+binary_phase-5p} 0 {(4+47*edges_per_code+5)*period+binary_phase+5p} {vdd}
-+ {(4+49*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+49*edges_per_code+6)*period+binary_phase+5p} 0
-+ {(4+51*edges_per_code+6)*period+binary_phase-5p} 0 {(4+51*edges_per_code+6)*period+binary_phase+5p} {vdd}
-+ {(4+53*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+53*edges_per_code+6)*period+binary_phase+5p} 0
-+ {(4+55*edges_per_code+6)*period+binary_phase-5p} 0 {(4+55*edges_per_code+6)*period+binary_phase+5p} {vdd}
-+ {(4+57*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+57*edges_per_code+7)*period+binary_phase+5p} 0
-+ {(4+59*edges_per_code+7)*period+binary_phase-5p} 0 {(4+59*edges_per_code+7)*period+binary_phase+5p} {vdd}
-+ {(4+61*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+61*edges_per_code+7)*period+binary_phase+5p} 0)
++ {(4+7*edges_per_code)*period+binary_phase+5p} {vdd} {(4+9*edges_per_code+2)*period+binary_phase-5p} {vdd}
++ {(4+9*edges_per_code+2)*period+binary_phase+5p} 0 {(4+11*edges_per_code+2)*period+binary_phase-5p} 0
++ {(4+11*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+13*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+13*edges_per_code+2)*period+binary_phase+5p} 0
++ {(4+15*edges_per_code+2)*period+binary_phase-5p} 0 {(4+15*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+17*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+17*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+19*edges_per_code+4)*period+binary_phase-5p} 0 {(4+19*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+21*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+21*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+23*edges_per_code+4)*period+binary_phase-5p} 0 {(4+23*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+25*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+25*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+27*edges_per_code+6)*period+binary_phase-5p} 0 {(4+27*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+29*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+29*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+31*edges_per_code+6)*period+binary_phase-5p} 0 {(4+31*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+33*edges_per_code+8)*period+binary_phase-5p} {vdd} {(4+33*edges_per_code+8)*period+binary_phase+5p} 0
++ {(4+35*edges_per_code+8)*period+binary_phase-5p} 0 {(4+35*edges_per_code+8)*period+binary_phase+5p} {vdd}
++ {(4+37*edges_per_code+8)*period+binary_phase-5p} {vdd} {(4+37*edges_per_code+8)*period+binary_phase+5p} 0
++ {(4+39*edges_per_code+8)*period+binary_phase-5p} 0 {(4+39*edges_per_code+8)*period+binary_phase+5p} {vdd}
++ {(4+41*edges_per_code+10)*period+binary_phase-5p} {vdd} {(4+41*edges_per_code+10)*period+binary_phase+5p} 0
++ {(4+43*edges_per_code+10)*period+binary_phase-5p} 0 {(4+43*edges_per_code+10)*period+binary_phase+5p} {vdd}
++ {(4+45*edges_per_code+10)*period+binary_phase-5p} {vdd} {(4+45*edges_per_code+10)*period+binary_phase+5p} 0
++ {(4+47*edges_per_code+10)*period+binary_phase-5p} 0 {(4+47*edges_per_code+10)*period+binary_phase+5p} {vdd}
++ {(4+49*edges_per_code+12)*period+binary_phase-5p} {vdd} {(4+49*edges_per_code+12)*period+binary_phase+5p} 0
++ {(4+51*edges_per_code+12)*period+binary_phase-5p} 0 {(4+51*edges_per_code+12)*period+binary_phase+5p} {vdd}
++ {(4+53*edges_per_code+12)*period+binary_phase-5p} {vdd} {(4+53*edges_per_code+12)*period+binary_phase+5p} 0
++ {(4+55*edges_per_code+12)*period+binary_phase-5p} 0 {(4+55*edges_per_code+12)*period+binary_phase+5p} {vdd}
++ {(4+57*edges_per_code+14)*period+binary_phase-5p} {vdd} {(4+57*edges_per_code+14)*period+binary_phase+5p} 0
++ {(4+59*edges_per_code+14)*period+binary_phase-5p} 0 {(4+59*edges_per_code+14)*period+binary_phase+5p} {vdd}
++ {(4+61*edges_per_code+14)*period+binary_phase-5p} {vdd} {(4+61*edges_per_code+14)*period+binary_phase+5p} 0)
 Rc1 c1_source c1 200
 Vc2 c2_source 0 pwl(0 {vdd} {(4+3*edges_per_code)*period+binary_phase-5p} {vdd}
 + {(4+3*edges_per_code)*period+binary_phase+5p} 0 {(4+7*edges_per_code)*period+binary_phase-5p} 0
-+ {(4+7*edges_per_code)*period+binary_phase+5p} {vdd} {(4+11*edges_per_code+1)*period+binary_phase-5p} {vdd}
-+ {(4+11*edges_per_code+1)*period+binary_phase+5p} 0 {(4+15*edges_per_code+1)*period+binary_phase-5p} 0
-+ {(4+15*edges_per_code+1)*period+binary_phase+5p} {vdd}
-+ {(4+19*edges_per_code+2)*period+binary_phase-5p} {vdd} {(4+19*edges_per_code+2)*period+binary_phase+5p} 0
-+ {(4+23*edges_per_code+2)*period+binary_phase-5p} 0 {(4+23*edges_per_code+2)*period+binary_phase+5p} {vdd}
-+ {(4+27*edges_per_code+3)*period+binary_phase-5p} {vdd} {(4+27*edges_per_code+3)*period+binary_phase+5p} 0
-+ {(4+31*edges_per_code+3)*period+binary_phase-5p} 0 {(4+31*edges_per_code+3)*period+binary_phase+5p} {vdd}
-+ {(4+35*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+35*edges_per_code+4)*period+binary_phase+5p} 0
-+ {(4+39*edges_per_code+4)*period+binary_phase-5p} 0 {(4+39*edges_per_code+4)*period+binary_phase+5p} {vdd}
-+ {(4+43*edges_per_code+5)*period+binary_phase-5p} {vdd} {(4+43*edges_per_code+5)*period+binary_phase+5p} 0
-+ {(4+47*edges_per_code+5)*period+binary_phase-5p} 0 {(4+47*edges_per_code+5)*period+binary_phase+5p} {vdd}
-+ {(4+51*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+51*edges_per_code+6)*period+binary_phase+5p} 0
-+ {(4+55*edges_per_code+6)*period+binary_phase-5p} 0 {(4+55*edges_per_code+6)*period+binary_phase+5p} {vdd}
-+ {(4+59*edges_per_code+7)*period+binary_phase-5p} {vdd} {(4+59*edges_per_code+7)*period+binary_phase+5p} 0)
++ {(4+7*edges_per_code)*period+binary_phase+5p} {vdd} {(4+11*edges_per_code+2)*period+binary_phase-5p} {vdd}
++ {(4+11*edges_per_code+2)*period+binary_phase+5p} 0 {(4+15*edges_per_code+2)*period+binary_phase-5p} 0
++ {(4+15*edges_per_code+2)*period+binary_phase+5p} {vdd}
++ {(4+19*edges_per_code+4)*period+binary_phase-5p} {vdd} {(4+19*edges_per_code+4)*period+binary_phase+5p} 0
++ {(4+23*edges_per_code+4)*period+binary_phase-5p} 0 {(4+23*edges_per_code+4)*period+binary_phase+5p} {vdd}
++ {(4+27*edges_per_code+6)*period+binary_phase-5p} {vdd} {(4+27*edges_per_code+6)*period+binary_phase+5p} 0
++ {(4+31*edges_per_code+6)*period+binary_phase-5p} 0 {(4+31*edges_per_code+6)*period+binary_phase+5p} {vdd}
++ {(4+35*edges_per_code+8)*period+binary_phase-5p} {vdd} {(4+35*edges_per_code+8)*period+binary_phase+5p} 0
++ {(4+39*edges_per_code+8)*period+binary_phase-5p} 0 {(4+39*edges_per_code+8)*period+binary_phase+5p} {vdd}
++ {(4+43*edges_per_code+10)*period+binary_phase-5p} {vdd} {(4+43*edges_per_code+10)*period+binary_phase+5p} 0
++ {(4+47*edges_per_code+10)*period+binary_phase-5p} 0 {(4+47*edges_per_code+10)*period+binary_phase+5p} {vdd}
++ {(4+51*edges_per_code+12)*period+binary_phase-5p} {vdd} {(4+51*edges_per_code+12)*period+binary_phase+5p} 0
++ {(4+55*edges_per_code+12)*period+binary_phase-5p} 0 {(4+55*edges_per_code+12)*period+binary_phase+5p} {vdd}
++ {(4+59*edges_per_code+14)*period+binary_phase-5p} {vdd} {(4+59*edges_per_code+14)*period+binary_phase+5p} 0)
 Rc2 c2_source c2 200
 Vc3 c3_source 0 pwl(0 {vdd} {(4+7*edges_per_code)*period+unit_phase+7*unit_slope-5p} {vdd}
 + {(4+7*edges_per_code)*period+unit_phase+7*unit_slope+5p} 0
-+ {(4+15*edges_per_code+1)*period+unit_phase+6*unit_slope-5p} 0
-+ {(4+15*edges_per_code+1)*period+unit_phase+6*unit_slope+5p} {vdd}
-+ {(4+23*edges_per_code+2)*period+unit_phase+5*unit_slope-5p} {vdd}
-+ {(4+23*edges_per_code+2)*period+unit_phase+5*unit_slope+5p} 0
-+ {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope-5p} 0
-+ {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope+5p} {vdd}
-+ {(4+39*edges_per_code+4)*period+unit_phase+3*unit_slope-5p} {vdd}
-+ {(4+39*edges_per_code+4)*period+unit_phase+3*unit_slope+5p} 0
-+ {(4+47*edges_per_code+5)*period+unit_phase+2*unit_slope-5p} 0
-+ {(4+47*edges_per_code+5)*period+unit_phase+2*unit_slope+5p} {vdd}
-+ {(4+55*edges_per_code+6)*period+unit_phase+1*unit_slope-5p} {vdd}
-+ {(4+55*edges_per_code+6)*period+unit_phase+1*unit_slope+5p} 0)
++ {(4+15*edges_per_code+2)*period+unit_phase+6*unit_slope-5p} 0
++ {(4+15*edges_per_code+2)*period+unit_phase+6*unit_slope+5p} {vdd}
++ {(4+23*edges_per_code+4)*period+unit_phase+5*unit_slope-5p} {vdd}
++ {(4+23*edges_per_code+4)*period+unit_phase+5*unit_slope+5p} 0
++ {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope-5p} 0
++ {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope+5p} {vdd}
++ {(4+39*edges_per_code+8)*period+unit_phase+3*unit_slope-5p} {vdd}
++ {(4+39*edges_per_code+8)*period+unit_phase+3*unit_slope+5p} 0
++ {(4+47*edges_per_code+10)*period+unit_phase+2*unit_slope-5p} 0
++ {(4+47*edges_per_code+10)*period+unit_phase+2*unit_slope+5p} {vdd}
++ {(4+55*edges_per_code+12)*period+unit_phase+1*unit_slope-5p} {vdd}
++ {(4+55*edges_per_code+12)*period+unit_phase+1*unit_slope+5p} 0)
 Rc3 c3_source c3 200
-Vc4 c4_source 0 pwl(0 {vdd} {(4+15*edges_per_code+1)*period+unit_phase+6*unit_slope-5p} {vdd}
-+ {(4+15*edges_per_code+1)*period+unit_phase+6*unit_slope+5p} 0
-+ {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope-5p} 0
-+ {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope+5p} {vdd}
-+ {(4+47*edges_per_code+5)*period+unit_phase+2*unit_slope-5p} {vdd}
-+ {(4+47*edges_per_code+5)*period+unit_phase+2*unit_slope+5p} 0)
+Vc4 c4_source 0 pwl(0 {vdd} {(4+15*edges_per_code+2)*period+unit_phase+6*unit_slope-5p} {vdd}
++ {(4+15*edges_per_code+2)*period+unit_phase+6*unit_slope+5p} 0
++ {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope-5p} 0
++ {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope+5p} {vdd}
++ {(4+47*edges_per_code+10)*period+unit_phase+2*unit_slope-5p} {vdd}
++ {(4+47*edges_per_code+10)*period+unit_phase+2*unit_slope+5p} 0)
 Rc4 c4_source c4 200
-Vc5 c5_source 0 pwl(0 {vdd} {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope-5p} {vdd}
-+ {(4+31*edges_per_code+3)*period+unit_phase+4*unit_slope+5p} 0)
+Vc5 c5_source 0 pwl(0 {vdd} {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope-5p} {vdd}
++ {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope+5p} 0)
 Rc5 c5_source c5 200
 
 Xdeskew in c0 c1 c2 c3 c4 c5 out vdd 0 deskew
@@ -219,7 +220,7 @@ if (vecmin(spacing) > 0.5) & (vecmax(spacing) < 1.5) & (final = t_out[edges - 1]
   let measured = vector(64)
   let j = 0
   dowhile j < 64
-    let measured[j] = 4 + edges_per_code * j + floor(j / 8)
+    let measured[j] = 4 + edges_per_code * j + 2 * floor(j / 8)
     let j = j + 1
   end
   let delay_ps = vector(64)

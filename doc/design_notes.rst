@@ -195,14 +195,14 @@ Deskew stages losing pulses
 ---------------------------
 
 With the lane's drive, 3-fin deskew stages lost clock pulses at ss_hot: the loaded taps no longer reached
-the rails (deskew bench). The stages are 6 fins.
+the rails (deskew bench). The stages were made 6 fins, and are now 8 (see Deskew with doubled wire loads).
 
 Deskew load memory
 ------------------
 
 Loads switched by transmission gates remember earlier edges about ten times more than plain gate loads, so a
 code's delay depends on the edges before it. The deskew bench measures the last of two edges a code, and of
-three where the upper bits change.
+four where the upper bits change (see Deskew with doubled wire loads).
 
 Deskew unit switched on a running clock
 ---------------------------------------
@@ -220,24 +220,79 @@ loads are split over two taps, line2 and line3.
 Deskew last unit
 ----------------
 
-The last unit's tap, line17, also drives the output stage, so the same load gave that unit a short step. Its
-loads carry 27 fins.
+The last tap, now line31, also drives the output stage, so the same load gave its unit a short step. Its
+load carries 17 fins against 15 on the other unit taps.
 
 Deskew and clock duty cycle
 ---------------------------
 
-At ss_hot the deskew delay moves with the input clock's duty cycle. For a high phase 5 ps shorter or longer
-it moves by 0.36 and 0.64 ps a ps at code 32, 1.08 and 1.90 at code 56 and 1.94 and 2.20 at code 63; at
-ss_cold by up to 0.80 ps a ps, and at tt by at most 0.12 (deskew duty decks, ff not run). With a 5 ps shorter
-high phase at codes 56 and 63 the line drops the first pulse after start-up; the steady pulses pass. The
-loaded taps do not finish their short phase: at code 56 with a 73 ps high phase line16 peaks at 0.586 V of
-0.665 V, and the high phase shrinks from 71 ps at line2 to 52 ps at line16. Splitting each load gate into an
-nmos and a pmos did not help. The likely fix is to spread each unit over more taps with less load a tap,
-which means more stages and a retrim. Changing the code from 31 to 32 or back with the clock running also
-lost a pulse at 3 of 8 clock phases at ss_hot (output spacing up to 317 ps); changing only the binary bits or
-only the upper bits lost none. Both stay open and are listed in signoff/pending (deskew_duty). A lost pulse
-during training costs one word at the deser4, which the training's comparisons over many words absorb; in
-the lane's data phase the codes do not change.
+At ss_hot the deskew delay moves with the input clock's duty cycle. For a high phase 5 ps shorter or longer it
+moves by 0.36 and 0.64 ps a ps at code 32, 1.08 and 1.90 at code 56 and 1.94 and 2.20 at code 63; at ss_cold
+by up to 0.80 ps a ps, and at tt by at most 0.12 (deskew duty decks, ff not run). With a 5 ps shorter high
+phase at codes 56 and 63 the line drops the first pulse after start-up; the steady pulses pass. The loaded
+taps do not finish their short phase: at code 56 with a 73 ps high phase line16 peaks at 0.586 V of 0.665 V,
+and the high phase shrinks from 71 ps at line2 to 52 ps at line16. Splitting each load gate into an nmos and a
+pmos did not help. Each unit has since been spread over four taps, which cut these figures to 0.34 ps a ps or
+less at single wire loads (Deskew with doubled wire loads). Changing the code from 31 to 32 or back with the
+clock running also lost a pulse at 3 of 8 clock phases at ss_hot (output spacing up to 317 ps); changing only
+the binary bits or only the upper bits lost none; this has not been run on the present line. The code change
+and the sensitivity with doubled wire loads stay open and are listed in signoff/pending (deskew_duty). A lost
+pulse during training costs one word at the deser4, which the training's comparisons over many words absorb;
+in the lane's data phase the codes do not change.
+
+Deskew with doubled wire loads
+------------------------------
+
+With every wire load doubled, the deskew line lost clock pulses at ss_cold and ss_hot, and the bench gave no
+figures (deskew bench, wire_scale 2). At ss_hot the pulses died at the upper units' taps while codes 63 to 55
+were set: line16 lost 4 and line17 8, and over codes 63 to 61 the high phase at the even taps fell from 71 to
+75 ps at line4 to 12 to 58 ps at line16. With a unit's load on two taps, each tap stayed short of the rail for
+the whole half period (line16 peaked at 0.575 V of 0.665 V), so every edge started where the one before had
+left the tap, and a phase that arrived short left the tap shorter still. At code 63 the line stretched a
+change of the input's high phase about 4.5 times at ss_hot with single wire loads (fixed-code deck, below).
+
+Each unit is now spread over four taps, two of each edge, with a quarter of its load on each: 15-fin gates
+behind 6-fin transmission gates, and 17 fins on line31. The line has 31 stages of 8 fins, and the binary
+loads are 9 fins an lsb. With 6-fin stages and loads in proportion, the first pulse after start-up, which
+reaches line1 about 12 ps short, still died at the last taps at ss_hot with doubled wire loads. For about
+the same range, switches of 6 fins with 14-fin gates passed that pulse where 5 fins with 17-fin gates lost
+it. The line holds 215 transistors against 145.
+
+At code 63 the line now takes 535 ps from in to out at ss_hot with doubled wire loads, so the bench's code
+switching moved. Unit k is switched off 140 + 65k ps after the source edge of the last edge measured, once
+that edge has left the unit's taps at ss_hot with doubled wire loads. At ff the next edge can already be on
+them, so each first code under a new value of c5..c3 now runs two more edges instead of one before it is
+measured. With one more edge, the characterisation's sweep (one edge a code) read codes 55, 47 and 39 11.7,
+5.8 and 1.7 ps high at ff_cold. The earlier 150 + 44k ps switched unit 7 under the measured edge and read
+code 56 5 ps low. The run ends 600 ps after the last edge, because code 0 takes 346 ps at ss_hot with
+doubled wire loads and the last edge was cut off at 400 ps.
+
+The deskew bench gives, on the schematic (``signoff sim signoff/domcap.toml deskew --corner C --at
+wire_scale=1,2 -j 2``), with wire_scale 1 / 2:
+
+=======  =================  ==================  =============  ===========
+Corner   Largest step (ps)  Smallest step (ps)  Range (ps)     CPU (s)
+=======  =================  ==================  =============  ===========
+tt       2.36 / 2.61        0.74 / 0.91         120.9 / 135.2  144 / 144
+ss_cold  2.83 / 3.20        0.99 / 1.56         152.9 / 174.8  140 / 130
+ss_hot   2.89 / 3.36        1.35 / 1.99         165.8 / 189.3  105 / 110
+ff_cold  2.02 / 2.14        0.50 / 0.66         94.2 / 102.3   112 / 109
+ff_hot   2.03 / 2.19        0.64 / 0.69         103.1 / 112.3  162 / 158
+=======  =================  ==================  =============  ===========
+
+The smallest step is the one where the upper bits change at every corner: a unit is short of eight lsb, by
+about 1.0 ps at ff_cold. The operating point at ss_cold still needs source stepping. The characterisation's
+sweep with one edge a code reads within 0.10 ps of the bench at ff_cold and 0.16 ps at ss_hot. The CPU
+figures are from a busy machine. Run side by side at ss_hot, the bench took 117.1 CPU seconds and the former
+bench with the former line 87.4, so the bench costs about 1.34 times as much. CI gave the former bench 5.8
+CPU minutes for the five corners, which puts this one near 7.8 against its share of 8.
+
+The duty-cycle figures come from a fixed-code deck that is not kept: the bench's source, clk_buf, spine,
+slicer and deser4 clock pin with the code held, ten clock periods, and the delay of the last edge. With the
+source's high phase 5 ps shorter or longer, the delay at ss_hot moves by 0.06 and 0.12 ps a ps at code 32,
+0.11 and 0.22 at code 56 and 0.16 and 0.34 at code 63, and no pulse is lost; the former line gave 0.42 to 3.22
+ps a ps on that deck and lost the first pulse at code 63. With doubled wire loads the new line moves by up to
+1.66 ps a ps at code 63, and a 5 ps short high phase still drops the first pulse at codes 56 and 63.
 
 deser4 framing with junctions
 -----------------------------
