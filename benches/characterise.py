@@ -35,8 +35,10 @@ STEERED = (1, 2, 3, 4)
 # clock and transmit paths: word 1 carries a pulse of two ones from b0
 PATH_WORD = 1
 PATH_BITS = [0] * 8 + [1, 1, 0, 0, 0, 0, 0, 0] + [0] * 8
-# a source period past the pulse's end, which the transmit spine moves to 1160 ps at ss_hot
-PATH_STOP = 1310e-12
+# with doubled wire loads at ss_cold the receive clocks come within 0.5 ps of their steady phase only
+# from about 1080 ps, and the three rising edges before 1310 ps spread over 0.66 ps, so the deck runs
+# two source periods longer; the path pulse ends by 1220 ps at ss_hot
+PATH_STOP = 1622.5e-12
 CLOCK_PLATE_CYCLES = 6
 
 # slicer trials

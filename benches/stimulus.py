@@ -27,7 +27,7 @@ FIN_AREA = 1.458e-15
 FIN_PERIMETER = 1.62e-7
 
 # gate fins that one bit puts on each shared clock net, both polarities
-PIN_FINS = {"tx_clk": 16, "tx_clkb": 16, "tx_clk3g2": 8, "tx_clk1g6": 8,
+PIN_FINS = {"tx_clk": 4, "tx_clkb": 4, "tx_clk3g2": 8, "tx_clk1g6": 8,
             "rx_clk": 6, "rx_clkb": 6, "rx_strobe": 2}
 NEAR_BITS = 12
 

@@ -92,7 +92,7 @@ def load_fins(text):
 
 def test_clock_loads_split_between_near_taps_and_far_ends():
     fins = load_fins(stimulus.clock_loads(16))
-    assert fins == {"tx_clk_near": 96, "tx_clk": 24, "tx_clkb_near": 96, "tx_clkb": 24,
+    assert fins == {"tx_clk_near": 24, "tx_clk": 6, "tx_clkb_near": 24, "tx_clkb": 6,
                     "tx_clk3g2_near": 48, "tx_clk3g2": 12, "tx_clk1g6_near": 48, "tx_clk1g6": 12,
                     "rx_clk_near": 36, "rx_clk": 12, "rx_clkb_near": 36, "rx_clkb": 12,
                     "rx_strobe_near": 12, "rx_strobe": 4}
@@ -100,8 +100,37 @@ def test_clock_loads_split_between_near_taps_and_far_ends():
 
 def test_clock_loads_follow_each_spine_own_count():
     fins = load_fins(stimulus.clock_loads(15, transmit_bits=16))
-    assert fins["tx_clk"] == 32 and fins["rx_clk"] == 9
-    assert fins["tx_clk_near"] == 96 and fins["rx_clk_near"] == 36
+    assert fins["tx_clk"] == 8 and fins["rx_clk"] == 9
+    assert fins["tx_clk_near"] == 24 and fins["rx_clk_near"] == 36
+
+
+def gate_fins(text, subckt, pin):
+    """Fins of the devices in subckt whose gate is pin, and the instances that take pin."""
+    body = text.split(f".subckt {subckt} ", 1)[1].split(".ends", 1)[0]
+    fins, instances = 0, []
+    for line in body.splitlines():
+        tokens = line.split(";")[0].split()
+        if not tokens:
+            continue
+        if tokens[0][0] in "Nn" and tokens[2] == pin:
+            fins += int(dict(item.split("=") for item in tokens[6:] if "=" in item)["nfin"])
+        elif tokens[0][0] in "Xx" and pin in tokens[1:-1]:
+            instances.append(tokens[0])
+    return fins, instances
+
+
+@pytest.mark.parametrize("name, pin", [("tx_clk", "clk"), ("tx_clkb", "clkb")])
+def test_transmit_clock_pin_fins_match_tx_mux2(name, pin):
+    fins, instances = gate_fins((stimulus.ROOT / "netlist" / "tx_mux2.sp").read_text(), "tx_mux2", pin)
+    assert instances == [] and fins == stimulus.PIN_FINS[name]
+
+
+def test_gate_fins_count_both_polarities_and_instances():
+    text = (".subckt cell a b out vdd vss\nNn out a vss vss nmos_lvt l=20n nfin=2\n"
+            "Np out a vdd vdd pmos_lvt l=20n nfin=5\nNq out b vss vss nmos_lvt l=20n nfin=3\n"
+            "Xs a out vdd vss other\n.ends\n")
+    assert gate_fins(text, "cell", "a") == (7, ["Xs"])
+    assert gate_fins(text, "cell", "b") == (3, [])
 
 
 def test_clock_loads_sit_on_their_own_supply():
