@@ -811,3 +811,65 @@ error at all five locked corners, with tx_clk's duty at the far end between 49.9
 
 The spine also delays the characterisation's path pulse, whose end fell at 1160 ps at ss_hot, past the
 path deck's stop at 1150 ps. The deck now runs to 1310 ps.
+
+Transmit clocks with doubled wire loads
+---------------------------------------
+
+With every wire load doubled (lane bench, wire_scale 2, schematic) the characterisation's path deck found
+no pulse at ss_hot and no steady receive phase at ss_cold. At ss_hot the spine could not swing tx_clk at
+6.4 GHz: each ladder end carries 77 fF, each clk_buf stage took 41 to 68 ps, and tx_clk and tx_clkb at the
+far end ran as triangles between 0.11 and 0.52 V. tx_mux2 took its latch and select gates straight off
+that net. Its capture on tx_clk's rising crossing fell only 10.7 ps after the latest change of tx_mux4's
+output, because the data path (divider, tx_clk3g2 spine and tx_mux4's local clocks) grows more with the
+wire load than the tx_clk spine does. The transmit deck of benches/crossed.py, run with wire_scale 2 at
+ss_hot, sent 10 errors in 64 bits, and in the path deck tx_mux2's even latch never switched. tx_mux4's own
+second-stage latches kept at least 53.7 ps of set-up, and the bench's data sources, which change 55 ps
+after the source edge, stay at least 127 ps clear of the first stage's capture, so neither was the cause.
+
+tx_mux2 now buffers each clock phase at the bit with two inverters (2 and 4 fins), as tx_mux4 buffers
+tx_clk3g2 and tx_clk1g6. The capture moves with tx_mux4's local clocks over corners and wire loads, the
+latches and the select see full-swing edges, and each bit puts 4 fins on tx_clk and tx_clkb instead of
+18. The same cell serves the forwarded clock, so clock and data still leave with matched delay.
+
+Two spine buffers in parallel at every transmit root and repeater were tried first. tx_clk then swung
+from 0.05 to 0.62 V at ss_hot with doubled loads, but the capture came 21.5 ps after the latest change
+and the deck still sent 5 errors, the isolated zeros after ones lost in tx_mux2's odd latch.
+
+The transmit deck of benches/crossed.py with tx_mux2's inputs and local clock saved (schematic, 64 PRBS7
+bits) gives, for the capture on the local clock's rising crossing:
+
+======== ========== ====== ============ ================= ==================
+Corner   wire_scale Errors Eye (UI)     Set-up (ps)       Before change (ps)
+======== ========== ====== ============ ================= ==================
+tt       1          0      0.672        100.5             39.4
+tt       2          0      0.672        88.2              47.4
+ss_cold  1          0      0.719        80.9              53.2
+ss_cold  2          0      0.719        49.3              73.2
+ss_hot   1          0      0.750        72.4              58.6
+ss_hot   2          0      0.766        38.9              84.7
+ff_cold  1          0      0.609        115.3             29.7
+ff_cold  2          0      0.609        109.2             32.7
+ff_hot   1          0      0.641        111.3             32.2
+ff_hot   2          0      0.641        105.1             35.6
+======== ========== ====== ============ ================= ==================
+
+Before the change the same deck gave 47.5 and 81.5 ps at ss_hot with single loads, and the earliest change
+came 39.5 ps after the capture at ff_cold ("Transmit spine and the tx_mux2 capture"), against 29.7 ps now. The far end's tx_clk
+stays a triangle between 0.11 and 0.53 V at ss_hot with doubled loads, and its duty there is 48.3 %.
+
+At ss_cold the receive clocks settle later with doubled loads: rx_clk's rising edges come within 0.2 ps of
+their steady phase only from about 1080 ps, and the three before the path deck's old stop at 1310 ps
+spread over 0.66 ps. The deck now runs to 1622.5 ps, two source periods longer. The path deck then
+gives at ss_hot (lane bench, schematic):
+
+=========== =============== =============== ================ ==================== =====================
+wire_scale  tx_b0_ps        rx_clk_ps       rx_clkb_ps       rx_clk_high_ps       rx_clkb_high_ps
+=========== =============== =============== ================ ==================== =====================
+1           1021.50         125.01          48.90            81.06                75.83
+2           1059.53         3.29            96.91            84.74                49.20
+=========== =============== =============== ================ ==================== =====================
+
+The receive spine shares the transmit spine's drive and wire and is slew-limited in the same way at ss_hot
+with doubled loads: rx_clk and rx_clkb swing between about 0.07 and 0.54 V at the far end, and rx_clkb is
+high for 49.2 ps of its 156.25 ps period. The lane then stops in the deskew characterisation, whose even
+line's code sweep loses pulses at ss with doubled loads (measures out of interval in deskew.log).

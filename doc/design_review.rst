@@ -328,6 +328,19 @@ and rerun under other solver settings.
      - minor
      - Corrected, each figure naming its run.
      - Reading doc/design_notes.rst and README.md.
+   * - L15
+     - With doubled wire loads at ss_hot the transmit spine swung tx_clk between 0.11 and 0.52 V at the
+       far end, tx_mux2 captured 10.7 ps after tx_mux4's output changed and the transmit deck sent 10
+       errors in 64 bits; the path deck found no pulse. At ss_cold the path deck ended before rx_clk's
+       phase settled.
+     - major
+     - tx_mux2 buffers each clock phase with two inverters at the bit, and puts 4 fins on each transmit
+       clock; the path deck runs to 1622.5 ps (doc/design_notes.rst, "Transmit clocks with doubled wire
+       loads").
+     - The transmit deck of benches/crossed.py at the five locked corners with wire_scale 1 and 2: 0 errors,
+       at least 38.9 ps of set-up and 29.7 ps before the next change at tx_mux2's capture (schematic). The
+       path deck within the lane bench at ss_hot with both wire scales. tests/test_characterise_stimulus.py
+       checks the other bits' loads against tx_mux2's clock pins.
 
 Review of the revised architecture
 ----------------------------------
