@@ -835,8 +835,10 @@ Two spine buffers in parallel at every transmit root and repeater were tried fir
 from 0.05 to 0.62 V at ss_hot with doubled loads, but the capture came 21.5 ps after the latest change
 and the deck still sent 5 errors, the isolated zeros after ones lost in tx_mux2's odd latch.
 
-The transmit deck of benches/crossed.py with tx_mux2's inputs and local clock saved (schematic, 64 PRBS7
-bits) gives, for the capture on the local clock's rising crossing:
+The transmit deck of benches/crossed.py, with wire_scale set to 1 or 2 and tx_mux2's inputs and local
+clock saved (schematic, 64 PRBS7 bits), gives the following for the capture on the local clock's rising
+crossing. The set-up and the time before the next change are read between crossings at half the supply,
+by a script that is not kept in the tree; crossed.py itself runs with single loads only.
 
 ======== ========== ====== ============ ================= ==================
 Corner   wire_scale Errors Eye (UI)     Set-up (ps)       Before change (ps)
@@ -853,23 +855,30 @@ ff_hot   1          0      0.641        111.3             32.2
 ff_hot   2          0      0.641        105.1             35.6
 ======== ========== ====== ============ ================= ==================
 
-Before the change the same deck gave 47.5 and 81.5 ps at ss_hot with single loads, and the earliest change
-came 39.5 ps after the capture at ff_cold ("Transmit spine and the tx_mux2 capture"), against 29.7 ps now. The far end's tx_clk
-stays a triangle between 0.11 and 0.53 V at ss_hot with doubled loads, and its duty there is 48.3 %.
+Before the change the same deck gave 47.5 and 81.5 ps at ss_hot with single loads, and the earliest
+change came 39.5 ps after the capture at ff_cold ("Transmit spine and the tx_mux2 capture"), against 29.7
+ps now. The far end's tx_clk stays a triangle between 0.11 and 0.53 V at ss_hot with doubled loads, and
+its duty there is 48.3 %.
 
 At ss_cold the receive clocks settle later with doubled loads: rx_clk's rising edges come within 0.2 ps of
 their steady phase only from about 1080 ps, and the three before the path deck's old stop at 1310 ps
-spread over 0.66 ps. The deck now runs to 1622.5 ps, two source periods longer. The path deck then
-gives at ss_hot (lane bench, schematic):
+spread over 0.66 ps. The deck now runs to 1622.5 ps, two source periods longer. Its figures within the
+lane bench (schematic) are:
 
-=========== =============== =============== ================ ==================== =====================
-wire_scale  tx_b0_ps        rx_clk_ps       rx_clkb_ps       rx_clk_high_ps       rx_clkb_high_ps
-=========== =============== =============== ================ ==================== =====================
-1           1021.50         125.01          48.90            81.06                75.83
-2           1059.53         3.29            96.91            84.74                49.20
-=========== =============== =============== ================ ==================== =====================
+======== ========== ======== ========= ========== ============== ===============
+Corner   wire_scale tx_b0_ps rx_clk_ps rx_clkb_ps rx_clk_high_ps rx_clkb_high_ps
+======== ========== ======== ========= ========== ============== ===============
+ss_cold  1          1005.64  106.95    30.08      80.64          77.45
+ss_cold  2          1046.32  142.68    71.90      84.45          68.25
+ss_hot   1          1021.50  125.01    48.90      81.06          75.83
+ss_hot   2          1059.53  3.29      96.91      84.74          49.20
+======== ========== ======== ========= ========== ============== ===============
+
+With single loads the lane then sends its 127 bits without error at ss_cold and ss_hot (eyes of 215.7 and
+204.5 mV, centring errors 5.9 and 6.6 ps, 14.5 and 13.2 CPU minutes).
 
 The receive spine shares the transmit spine's drive and wire and is slew-limited in the same way at ss_hot
 with doubled loads: rx_clk and rx_clkb swing between about 0.07 and 0.54 V at the far end, and rx_clkb is
-high for 49.2 ps of its 156.25 ps period. The lane then stops in the deskew characterisation, whose even
-line's code sweep loses pulses at ss with doubled loads (measures out of interval in deskew.log).
+high for 49.2 ps of its 156.25 ps period. With doubled loads the lane stops at both ss corners in the
+deskew characterisation, whose even line's code sweep loses pulses (measures out of interval in
+deskew.log).

@@ -339,8 +339,9 @@ and rerun under other solver settings.
        loads").
      - The transmit deck of benches/crossed.py at the five locked corners with wire_scale 1 and 2: 0 errors,
        at least 38.9 ps of set-up and 29.7 ps before the next change at tx_mux2's capture (schematic). The
-       path deck within the lane bench at ss_hot with both wire scales. tests/test_characterise_stimulus.py
-       checks the other bits' loads against tx_mux2's clock pins.
+       path deck within the lane bench at ss_cold and ss_hot with both wire scales; the lane with single
+       loads at tt, ss_cold and ss_hot. tests/test_characterise_stimulus.py checks the other bits' loads
+       against tx_mux2's clock pins.
 
 Review of the revised architecture
 ----------------------------------
