@@ -874,8 +874,9 @@ ss_hot   1          1021.50  125.01    48.90      81.06          75.83
 ss_hot   2          1059.53  3.29      96.91      84.74          49.20
 ======== ========== ======== ========= ========== ============== ===============
 
-With single loads the lane then sends its 127 bits without error at ss_cold and ss_hot (eyes of 215.7 and
-204.5 mV, centring errors 5.9 and 6.6 ps, 14.5 and 13.2 CPU minutes).
+With single loads the lane then sends its 127 bits without error at tt, ss_cold and ss_hot (eyes of 249.0,
+215.7 and 204.5 mV, centring errors 4.0, 5.9 and 6.6 ps, 14.4, 14.5 and 13.2 CPU minutes). At tt the
+energy is 0.109 pJ/bit, of which the transmit clocks take 0.011, as before the change.
 
 The receive spine shares the transmit spine's drive and wire and is slew-limited in the same way at ss_hot
 with doubled loads: rx_clk and rx_clkb swing between about 0.07 and 0.54 V at the far end, and rx_clkb is
