@@ -28,9 +28,32 @@ EXTRA = {
 }
 
 # rows that stay missed with doubled wire loads, and why
-REASONS = {}
+SLICER_MEMORY = ("the slicer bench stops at ss_cold and ss_hot with doubled wire loads because the slicer's "
+                 "decision follows the one before it (doc/design_notes.rst, \"Slicer decision memory with doubled "
+                 "wire loads\"); six variants did not mend it and the slicer is unchanged")
+SLICER_SPEED = ("the slicer's 20 mV decision takes longer than 40 ps at tt and ss at either scale; the row is in "
+                "signoff/pending (doc/design_notes.rst, \"Slicer resolution with the double-tail comparator\" and "
+                "\"Slicer resolution over the reference span\")")
+LANE_SLOW = ("with doubled wire loads the lane bench stops before its transistor lane at both ss corners: at "
+             "ss_cold the model's odd slicer decides after its clock has fallen (its characterised clock-to-q "
+             "exceeds half a period, the slicer's speed again), and at ss_hot the receive spine is slew-limited, "
+             "so rx_clkb is high for 49 ps of 156 ps and no source that the characterisation can shape gives the "
+             "deskew line that clock (doc/design_review.rst, W3 and W4)")
+REASONS = {
+    **dict.fromkeys(("prbs_corners", "prbs_corners_bits", "eye_height_slow", "eye_width_slow", "model_eye_agreement",
+                     "baseline_drift", "rx_amp_gain_min", "rx_amp_gain_max", "rx_amp_linearity", "centring_error"),
+                    LANE_SLOW),
+    "threshold_error": SLICER_MEMORY,
+    "slicer_seeds": SLICER_MEMORY,
+    "slicer_mismatch_acts": SLICER_MEMORY,
+    "slicer_resolve_low": SLICER_SPEED,
+    "slicer_resolve_high": SLICER_SPEED,
+}
 
-RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) wire_scale=(?P<scale>[\d.]+): (?P<figures>.*)$")
+RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) wire_scale=(?P<scale>[\d.]+): (?P<figures>.*?)"
+                      r"(?: and \d+ more)?$")
+FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
+RUN_LOGS = ("command.log", "run.log")
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<rest>.+)$")
 WHERE = re.compile(r"^(?P<value>.*?):? at (?P<where>\S+ wire_scale=[\d.]+)")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
@@ -78,6 +101,27 @@ def read_sim(text, bench):
     return runs, rows
 
 
+def log_figures(text):
+    """Every 'name = number' line of a run's own log; signoff sim shortens long lists of figures."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and NUMBER.match(match["value"]):
+            values[match["name"]] = float(match["value"])
+    return values
+
+
+def keep_run_logs(bench, scale):
+    """Copy each run's own log out of signoff sim's folder, which the next sim of the bench empties."""
+    kept = OUTPUT / f"{bench}_wire_scale_{scale}"
+    kept.mkdir(parents=True, exist_ok=True)
+    for folder in (ROOT / "build" / "signoff" / f"domcap.sim.{bench}" / "spec" / bench).glob("*_wire_scale_*"):
+        for name in RUN_LOGS:
+            if (folder / name).is_file():
+                (kept / f"{folder.name.split('_wire_scale_')[0]}.log").write_text((folder / name).read_text())
+                break
+
+
 def config_rows(config=CONFIG):
     """(row, bench, figure, limit, unit) of every row of the configuration and its includes on BENCHES."""
     specs, pending = [], [Path(config)]
@@ -104,6 +148,7 @@ def simulate(bench, scale, folder):
                             cwd=ROOT, capture_output=True, text=True)
     log = folder / f"{bench}_wire_scale_{scale}.log"
     log.write_text(result.stdout + result.stderr)
+    keep_run_logs(bench, scale)
     return result.stdout, time.monotonic() - started
 
 
@@ -167,7 +212,10 @@ def report(results, rows, sources, walls):
               if any(not results[bench][scale][1].get(row, ("missed",))[0].startswith("met") for scale in SCALES)]
     if missed:
         text += "Rows not met at one scale or both:\n\n"
-        text += "".join(f"* ``{row}``: {REASONS.get(row, 'no reason is recorded yet')}\n" for row in missed) + "\n"
+        grouped = {}
+        for row in missed:
+            grouped.setdefault(REASONS.get(row, "no reason is recorded yet"), []).append(f"``{row}``")
+        text += "".join(f"* {', '.join(rows)}: {reason}\n" for reason, rows in grouped.items()) + "\n"
 
     failed = [f"* {bench} at {corner}, wire_scale {scale}: {run.split(': ', 1)[-1]}\n"
               for bench in BENCHES for scale in SCALES
@@ -248,6 +296,10 @@ def main():
                 continue
             walls[bench][scale] = float(wall.read_text())
             runs, verdicts = read_sim(log.read_text(), bench)
+            for (corner, _), run in runs.items():
+                kept = OUTPUT / f"{bench}_wire_scale_{scale}" / f"{corner}.log"
+                if isinstance(run, dict) and kept.is_file():
+                    run |= {name: value for name, value in log_figures(kept.read_text()).items() if name not in run}
             results[bench][scale] = (runs, verdicts)
             for corner in CORNERS:
                 run = runs.get((corner, scale))

@@ -394,3 +394,62 @@ Review of the revised architecture
      - ``cpu_minutes`` printed by the command benches and ``cpu_seconds`` at the end of the deck
        benches; the characterisation's deskew sweeps read one edge a code at a 2 ps step; the whole
        ``signoff run`` took about 154 CPU minutes in CI.
+
+Doubled wire loads
+------------------
+
+No analog block is drawn on this kit, so every wire load doubled (wire_scale 2) stands in for layout
+parasitics above the estimate. ``make wire2`` (benches/wire2.py) runs the lane, deskew, slicer and framing
+benches at the five corners with wire_scale 1 and 2 and writes doc/wire2.rst. Its first run found the cases
+below; L15 above is the transmit clock's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The deser4 pairs framed 8 of 16 points wrong at ss_cold and 14 at ss_hot: the load pulse reached
+       only 0.52 V and the output latches, which held through their loaded q, kept the old word; the odd
+       deser4 with its clock 39 ps early missed its frame stage at ss_hot.
+     - major
+     - Each output latch holds through its own inverter, the load pulse starts from strobe_out through a
+       nand, and the frame stage's pmos are 6 fins (doc/design_notes.rst, "deser4 framing with doubled wire
+       loads").
+     - ``framing.deser4_framing``, ``framing.deser4_setup_margin`` and ``framing.deser4_hold_margin`` at
+       both scales (doc/wire2.rst).
+   * - W2
+     - The deskew line lost pulses at ss_cold and ss_hot: with every unit on, each tap's high phase came out
+       shorter than it went in, and the last taps dropped 4 to 12 pulses, so the bench printed no figures.
+     - blocking
+     - Each unit is spread over four taps with a quarter of its load on each, on 31 stages of 8 fins
+       (doc/design_notes.rst, "Deskew with doubled wire loads").
+     - ``deskew.deskew_step``, ``deskew.deskew_range`` and ``deskew.deskew_monotonic`` at both scales
+       (doc/wire2.rst); the duty sensitivity stays in signoff/pending (deskew_duty).
+   * - W3
+     - The slicer bench stops at ss_cold (the flip moves 2.13 mV with the previous decision) and at ss_hot
+       (a forced decision carries over), because a small input resolves after the clock has fallen.
+     - major
+     - Not mended: six variants removed the reset residue but not the late decision (doc/design_notes.rst,
+       "Slicer decision memory with doubled wire loads"). It is the slicer's resolution shortfall again.
+     - ``slicer.threshold_error`` at wire_scale 2 (doc/wire2.rst, failed at ss_cold and ss_hot). The lane
+       bench at ss_cold with doubled loads stops in training for the same reason: the model's odd slicer
+       decides after its clock has fallen. signoff/pending (wire2).
+   * - W4
+     - At ss_hot with doubled loads the receive spine is slew-limited as the transmit spine was: rx_clk and
+       rx_clkb swing about 0.07 to 0.54 V at the far end and rx_clkb is high for 49 ps of 156 ps.
+     - major
+     - Open. With doubled loads the lane bench stops at ss_hot in its characterisation, where no source that it can shape gives the odd deskew line a 49.2 ps high phase.
+     - ``lane.prbs_corners`` at wire_scale 2 (doc/wire2.rst); signoff/pending (wire2).
+   * - W5
+     - tx_mux4's second-stage latch X2b closes as c1b falls, and its master X2a changes d2_b 3.1 to 10 ps
+       after c1 rises (3.1 ps at ff_cold, wire_scale 1), a thin hold margin on the inverter delay between
+       the two phases.
+     - minor
+     - Open: the transmit deck of benches/crossed.py sends 0 errors in 64 bits at the five corners at both
+       scales.
+     - signoff/pending (tx_mux4_hold).

@@ -92,3 +92,13 @@ def test_report_lists_a_run_without_figures():
     walls = {bench: {scale: 60.0 for scale in wire2.SCALES} for bench in wire2.BENCHES}
     report = wire2.report(results, [], {bench: "abc1234" for bench in wire2.BENCHES}, walls)
     assert "* deskew at ss_hot, wire_scale 2: the measure at found nothing; see run.log" in report
+
+
+def test_a_shortened_run_line_keeps_its_figures():
+    runs, _ = wire2.read_sim("lane tt wire_scale=1.0: bit_errors=0, eye_height_mv=250 and 8 more\n", "lane")
+    assert runs[("tt", "1")] == {"bit_errors": 0.0, "eye_height_mv": 250.0}
+
+
+def test_figures_of_a_run_log():
+    text = "lane: codes of bit 0 {'bit': 0}\ncpu_minutes = 15.39\nstrobe_sel = 0\nnote = late\n"
+    assert wire2.log_figures(text) == {"cpu_minutes": 15.39, "strobe_sel": 0.0}
