@@ -259,7 +259,8 @@ and rerun under other solver settings.
        benches/char_slicer.sp with ref_dac driving the reference (measure/resolution.py,
        tests/test_resolution.py); the lane bench also prints the worst code and the mid-span figure. Both
        rows miss at tt, ss_cold and ss_hot, the lower half at ff_hot too, and are pending; the worst code
-       is 0 at every corner. The sweep with doubled wire loads is not run yet.
+       is 0 at every corner. With doubled wire loads (doc/wire2.rst) the lower half took 52.8 ps at tt and 42.5 ps
+       at ff_hot.
    * - L8
      - The transmit clocks carried 0.15 fF of wire each while the receive spine carries 128 fF a net, so
        the transmit distribution, about 0.005 pJ/bit, and the far bit's timing were missing.

@@ -130,57 +130,60 @@ ngspice's devices add no noise in transient.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| trained codes of bit 0: steer, vref even/odd, deskew even/odd, strobe_sel | | 1, 61/61, 38/39, 1 | 1, 62/62, 28/27, 0 | 1, 62/62, 19/18, 0 | 1, 61/62, 41/41, 1 | 1, 61/62, 31/32, 1 |
+| trained codes of bit 0: steer, vref even/odd, deskew even/odd, strobe_sel | | 1, 61/61, 36/37, 0 | 1, 62/62, 28/28, 1 | 1, 62/62, 47/46, 0 | 1, 61/61, 38/38, 0 | 1, 61/62, 26/26, 0 |
 | PRBS7 bit errors over 127 bits, transistors | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | 70 at ss | 250 | 217 | 207 | 287 | 271 |
-| eye width at the slicer input (UI) | 0.5 at ss | 0.89 | 0.78 | 0.80 | 0.92 | 0.94 |
-| model eye height against transistors (%) | 20 | 0.3 | 1.4 | 0.6 | 3.8 | 5.3 |
-| sampling margin, even / odd (mV) | | 121 / 122 | 103 / 104 | 95 / 99 | 134 / 130 | 129 / 125 |
-| centring error (ps) | 10 | 4.2 | 4.6 | 7.4 | 1.2 | 4.1 |
-| energy, transmit and receive, clock over 16 bits (pJ/bit) | 0.6 at tt | 0.109 | 0.094 | 0.083 | 0.119 | 0.119 |
-| plate baseline drift, idle low / idle high (mV) | 5 | 0.93 / 0.92 | 2.58 / 2.52 | 1.64 / 1.66 | 1.49 / 1.60 | 2.01 / 2.01 |
+| eye height at the slicer input (mV) | 70 at ss | 250 | 217 | 206 | 287 | 270 |
+| eye width at the slicer input (UI) | 0.5 at ss | 0.89 | 0.80 | 0.81 | 0.94 | 0.92 |
+| model eye height against transistors (%) | 20 | 0.3 | 1.5 | 0.2 | 3.5 | 5.5 |
+| sampling margin, even / odd (mV) | | 124 / 124 | 105 / 107 | 101 / 99 | 135 / 135 | 130 / 127 |
+| centring error (ps) | 10 | 4.5 | 6.8 | 8.9 | 3.2 | 4.5 |
+| energy, transmit and receive, clock over 16 bits (pJ/bit) | 0.6 at tt | 0.144 | 0.120 | 0.134 | 0.167 | 0.165 |
+| plate baseline drift, idle low / idle high (mV) | 5 | 0.93 / 0.92 | 2.57 / 2.52 | 1.64 / 1.66 | 1.49 / 1.60 | 2.01 / 2.01 |
 | rx_amp gain | 0.8 to 1.3 | 1.06 | 1.08 | 1.05 | 1.06 | 1.02 |
 | rx_amp linearity over 200 mV either side (%) | 10 | 3.0 | 2.3 | 5.7 | 2.4 | 4.9 |
 | slicer decision for 20 mV with ref_dac driving the reference, worst of the lower / upper half of its span (ps) | 40 | **48.8 / 46.9** | **63.7 / 61.9** | **68.3 / 63.8** | 36.8 / 35.8 | **40.2** / 37.3 |
-| cold training of 16 bits on the model (us) | 20 | 6.09 | 6.08 | 6.08 | 6.09 | 6.09 |
-| warm wake on the model (words) | 32 | 10 | 11 | 11 | 10 | 10 |
+| cold training of 16 bits on the model (us) | 20 | 6.09 | 6.09 | 6.09 | 6.09 | 6.09 |
+| warm wake on the model (words) | 32 | 10 | 10 | 10 | 10 | 10 |
 | nominal 1 um gap, no offset: bits flagged after training | 0 | 0 | 0 | 0 | 0 | 0 |
 | ref_dac settling margin against the search's wait (ns) | 0 | 8.1 | 2.9 | 2.9 | 12.4 | 12.4 |
 | slicer threshold error after the level search, worst of 20 seeds and 4 cases (mV) | 12 | 10.45 | 7.67 | 11.73 | 10.75 | 9.88 |
 | slicer raw offset sigma (mV) | | 15.7 | 16.6 | 17.9 | 14.0 | 15.5 |
-| deskew largest step (ps) | 4 | 2.27 | 2.72 | 3.34 | 1.82 | 1.94 |
-| deskew smallest step (ps) | above 0 | 1.60 | 1.36 | 0.64 | 1.12 | 1.31 |
-| deskew range over 64 codes (ps) | 80 | 122 | 153 | 162 | 95 | 103 |
-| deser4 framing errors, 8 strobe phases, both strobe_sel, odd skew -39 and +39 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| deskew largest step (ps) | 4 | 2.36 | 2.83 | 2.89 | 2.02 | 2.03 |
+| deskew smallest step (ps) | above 0 | 0.74 | 0.99 | 1.35 | 0.50 | 0.64 |
+| deskew range over 64 codes (ps) | 80 | 121 | 153 | 166 | 94 | 103 |
+| deser4 framing errors, 8 strobe phases, both strobe_sel, odd skew -40 and +40 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| deser4 first shift latch, least set-up / hold against the slicer driving it (ps) | 10 / 10 | 53.6 / 100.6 | 43.8 / 109.5 | 43.8 / 109.7 | 59.8 / 94.7 | 59.0 / 95.5 |
 
 Bold figures miss their limit and are listed in `signoff/pending` with their reasons; the slicer decision
-time is a project row from the design review, not a row of the specification. Its figures are from the
-reference-span sweep (benches/char_slicer.sp) run at the five corners through benches/crossed.py on this
-tree, not yet from CI; the worst code is 0 at every corner.
-
-The energy at tt and ss_cold comes from two later lane bench runs (`signoff sim signoff/domcap.toml lane`)
-with the transmit clock spine. The energy at the other three corners and every other figure of the table
-predate it. At tt the transmit side takes 0.017 pJ/bit, the receive side 0.073 pJ/bit and one sixteenth of
-the clock path 0.018 pJ/bit, of which 0.011 is drawn from vdd_ctx (the forwarded clock's transmitter and
-the transmit dividers and spine) and 0.007 from vdd_crx (clk_rx and the receive dividers and spine). At
-ss_cold the same parts take 0.016, 0.061 and 0.018 (0.011 and 0.007) pJ/bit. The lane holds 1,374
+time is a project row from the design review, not a row of the specification. Its deck sweeps the reference
+code over ref_dac's whole span, and the worst code is 0 at every corner. At tt the transmit side takes 0.018
+pJ/bit, the receive side 0.108 pJ/bit and one sixteenth of the clock path 0.018 pJ/bit, of which 0.011 is
+drawn from vdd_ctx (the forwarded clock's transmitter and the transmit dividers and spine) and 0.007 from
+vdd_crx (clk_rx and the receive dividers and spine). The receive side rose from 0.073 pJ/bit with the
+four-tap deskew units, which take 215 transistors a line against 145 before. The lane holds 1,546
 transistors, and the bench adds 46 as the receive logic's inputs and the other 15 bits' clock loads on both
-spines. Before the transmit spine the deck ran 210 UI in 404 to 436 CPU seconds in CI, 1.9 to 2.1 CPU
-seconds a bit. With it the tt and ss_cold decks ran 211 and 212 UI in 491 and 490 CPU seconds on a busier
-machine (2.3 CPU seconds a bit), and the two benches took 12.3 and 12.8 CPU minutes.
-The tt deck at a 2 ps step, run with the sparse solver in place of KLU, received the same 192 bits as with
-KLU.
+spines; its deck ran 211 to 212 UI in 574 to 660 CPU seconds, 2.7 to 3.1 CPU seconds a bit. The tt deck at a
+2 ps step, run with the sparse solver in place of KLU, received the same 192 bits as with KLU (an earlier
+tree).
 
-The logic bench runs 21 cases and all pass (run on this tree after the model's slicer began deciding at a
-deserialiser edge once its clock-to-q has passed; before that jitter_ss_cold failed, doc/design_notes.rst,
-"Jitter at ss_cold and the slicer-to-deser4 margin"); reset_unknowns is 0 and both tops synthesise.
+The logic bench runs 21 cases and all pass, on parameter files generated again from characterisations at tt,
+ss_cold and ff_hot on this tree's netlists; reset_unknowns is 0 and both tops synthesise.
 
-CI (`.ci/run`, which also builds the model) took 29 minutes on 8 threads and 130 CPU minutes, of which
-about 10 went to the model's three Verilator builds and the Python environment. The `signoff run` took
-about 120 CPU minutes against its budget of 180: lane 56.8 (10.9 to 11.7 a corner), model 13.8, slicer
-13.8, deskew 5.8, framing 4.7, logic 2.5, plates 0.05 and the four planted faults about 22 (ref_dac 13.2,
-deskew 5.2, stage time-out about 3, most of it the training binary's build, plate units 0.04). The next
-CI run of the same benches, on a busier machine, took about 143 (lane 67.3, 2.2 to 2.3 CPU seconds a bit).
+CI (`.ci/run` on a clean clone, which also builds the model) took 56 minutes on 8 threads and 202 CPU
+minutes, on a machine that `make wire2` shared at the same time. The `signoff run` took about 191 CPU
+minutes against its budget of 180: lane 84.1 (15.9 to 18.2 a corner), model 26.6, slicer 17.4, deskew 12.8,
+framing 6.8, logic 3.6, plates 0.07 and the four planted faults about 40 (ref_dac 24.0, deskew 11.9, stage
+time-out about 4, plate units 0.1). The run is over its budget, and the item stands in `signoff/pending`
+(cpu_budget). The same lane bench run alone at tt and ss_hot took 15.4 CPU minutes a corner.
+
+### Doubled wire loads
+
+`make wire2` ran the lane, deskew, slicer and framing benches at the five corners with every wire load at
+wire_scale 1 and 2 (doc/wire2.rst, generated from that run, schematic). With doubled loads deskew and framing
+hold every row at every corner, and the lane runs error-free at tt, ff_cold and ff_hot. The slicer bench
+stops at ss_cold and ss_hot on the slicer's decision memory, and the lane bench stops there before its
+transistor lane, at ss_cold in training and at ss_hot in characterisation (doc/design_review.rst, W3 and
+W4); these stand in `signoff/pending` (wire2).
 
 Plots: `doc/eye_tt.png` (the tt lane's eye at the slicer input, lane bench), `doc/margin_ss_cold.png` (each
 slicer's margin against its sampling instant over the 127 bits, ss_cold lane bench) and
