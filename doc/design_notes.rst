@@ -938,3 +938,14 @@ with doubled loads: rx_clk and rx_clkb swing between about 0.07 and 0.54 V at th
 high for 49.2 ps of its 156.25 ps period. With doubled loads the lane stops at both ss corners in the
 deskew characterisation, whose even line's code sweep loses pulses (measures out of interval in
 deskew.log).
+
+CPU budget with the four-tap deskew units
+-----------------------------------------
+
+CI's signoff run on the tree with the four-tap deskew units, the transmit spine and the buffered tx_mux2
+clocks took about 191 CPU minutes against the budget of 180: the lane bench 84.1 (15.9 to 18.2 a corner,
+its transistor deck 2.7 to 3.1 CPU seconds a bit), the model bench 26.6 and the planted faults about 40. The
+run shared the machine with make wire2. The deskew line grew from 145 to 215 transistors, which every
+characterisation and both lines of the lane deck carry, and the lane bench alone took 15.4 CPU minutes a
+corner on a quiet machine against about 11.5 before. No fix has been taken yet, and the item stands in
+signoff/pending (cpu_budget).
