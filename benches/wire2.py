@@ -246,7 +246,7 @@ def report(results, rows, sources, walls):
             try:
                 line.append(f"{sum(cpu_minutes(run) for run in runs):.1f} in {len(runs)} runs")
             except ValueError:
-                line.append("not printed")
+                line.append("not in the kept output")
             line.append(f"{walls[bench][scale] / 60:.1f}")
         lines.append(line)
     text += list_table(["Bench", "Tree", "CPU minutes, wire_scale 1", "Wall minutes", "CPU minutes, wire_scale 2",
