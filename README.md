@@ -185,10 +185,11 @@ stops at ss_cold and ss_hot on the slicer's decision memory, and the lane bench 
 transistor lane, at ss_cold in training and at ss_hot in characterisation (doc/design_review.rst, W3 and
 W4); these stand in `signoff/pending` (wire2).
 
-Plots: `doc/eye_tt.png` (the tt lane's eye at the slicer input, lane bench), `doc/margin_ss_cold.png` (each
-slicer's margin against its sampling instant over the 127 bits, ss_cold lane bench) and
-`doc/training_trace.png` (references, levels and deskew codes over the cold training of 16 bits on the
-model, tt model bench); each is written by the script beside it in `benches/`.
+Plots: `doc/eye_tt.png` (the tt lane's eye at the slicer input) and `doc/margin_ss_cold.png` (each
+slicer's margin against its sampling instant over the 127 bits at ss_cold), drawn from the lane bench's runs
+in the CI run above, and `doc/training_trace.png` (references, levels and deskew codes over the cold
+training of 16 bits on the model, tt), from a model run on an earlier tree, before the transmit spine and
+the four-tap deskew units; each is written by the script beside it in `benches/`.
 
 ### Plate geometry
 
