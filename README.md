@@ -170,11 +170,13 @@ The logic bench runs 21 cases and all pass, on parameter files generated again f
 ss_cold and ff_hot on this tree's netlists; reset_unknowns is 0 and both tops synthesise.
 
 CI (`.ci/run` on a clean clone, which also builds the model) took 56 minutes on 8 threads and 202 CPU
-minutes, on a machine that `make wire2` shared at the same time. The `signoff run` took about 191 CPU
+minutes, on a machine that `make wire2` shared at the same time. That `signoff run` took about 191 CPU
 minutes against its budget of 180: lane 84.1 (15.9 to 18.2 a corner), model 26.6, slicer 17.4, deskew 12.8,
 framing 6.8, logic 3.6, plates 0.07 and the four planted faults about 40 (ref_dac 24.0, deskew 11.9, stage
-time-out about 4, plate units 0.1). The run is over its budget, and the item stands in `signoff/pending`
-(cpu_budget). The same lane bench run alone at tt and ss_hot took 15.4 CPU minutes a corner.
+time-out about 4, plate units 0.1). A later CI run of the same benches on a quieter machine (35 minutes, 185
+CPU minutes in all, exit 0) took about 175: lane 80.2, model 23.1, slicer 16.4, deskew 11.1, framing 5.6,
+logic 3.1 and the faults about 35 (ref_dac 21.6, deskew 10.1). The budget leaves no room for the benches
+still to come, and the item stands in `signoff/pending` (cpu_budget).
 
 ### Doubled wire loads
 
