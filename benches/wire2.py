@@ -10,6 +10,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import stimulus  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "domcap.toml"
 OUTPUT = ROOT / "build" / "wire2"
 REPORT = ROOT / "doc" / "wire2.rst"
@@ -52,11 +56,9 @@ REASONS = {
 
 RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) wire_scale=(?P<scale>[\d.]+): (?P<figures>.*?)"
                       r"(?: and \d+ more)?$")
-FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
 RUN_LOGS = ("command.log", "run.log")
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<rest>.+)$")
 WHERE = re.compile(r"^(?P<value>.*?):? at (?P<where>\S+ wire_scale=[\d.]+)")
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
 def scale_name(text):
@@ -74,7 +76,8 @@ def figures(text):
     for item in text.split(", "):
         name, equals, value = item.partition("=")
         ends = value.split("..")
-        if not equals or not name.isidentifier() or len(ends) > 2 or not all(NUMBER.match(end) for end in ends):
+        numbers = all(stimulus.NUMBER.fullmatch(end) for end in ends)
+        if not equals or not name.isidentifier() or len(ends) > 2 or not numbers:
             raise ValueError(f"figure {item!r} is not name=number")
         values[name] = float(ends[0]) if len(ends) == 1 else (float(ends[0]), float(ends[1]))
     return values
@@ -105,9 +108,9 @@ def log_figures(text):
     """Every 'name = number' line of a run's own log; signoff sim shortens long lists of figures."""
     values = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and NUMBER.match(match["value"]):
-            values[match["name"]] = float(match["value"])
+        match = stimulus.FIGURE.match(line)
+        if match and stimulus.NUMBER.fullmatch(match.group(2)):
+            values[match.group(1)] = float(match.group(2))
     return values
 
 
