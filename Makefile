@@ -8,7 +8,9 @@ RTL_SOURCES := $(RTL_PACKAGE) $(filter-out $(RTL_PACKAGE),$(sort $(wildcard rtl/
 MODEL_PACKAGE := model/model_pkg.sv
 MODEL_BENCHES := model/replay_tb.sv model/model_check_tb.sv
 MODEL_SOURCES := $(MODEL_PACKAGE) $(filter-out $(MODEL_PACKAGE) $(MODEL_BENCHES),$(sort $(wildcard model/*.sv)))
-VERILATOR := verilator --binary --timing --assert --no-sched-zero-delay --timescale 1ps/1fs -O2 -j 1 -Wall -CFLAGS -O2
+# the assertions' disable iff reads the asynchronous resets as data, which is what SYNCASYNCNET reports
+VERILATOR := verilator --binary --timing --assert --no-sched-zero-delay --timescale 1ps/1fs -O2 -j 1 -Wall \
+             -Wno-SYNCASYNCNET -CFLAGS -O2
 
 .PHONY: test unit model model-check signoff lane crossed plates wire2 clean
 

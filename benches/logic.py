@@ -13,6 +13,8 @@ TRAIN = ROOT / "build" / "model" / "train"
 CASES = ROOT / "tests" / "cases" / "logic"
 PROCESSES = 2
 WAKE_WORDS_MOST = 32
+# a bit that misses a warm wake holds the others back until the wake time-out takes it out of service
+MISSED_WAKE_WORDS_MOST = 48
 
 RTL = ["rtl/domcap_pkg.sv"] + sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv")
                                      if path.name != "domcap_pkg.sv")
@@ -30,6 +32,7 @@ class Case:
     plusargs: tuple = ()
     outcome: str = "trained"  # trained, failed, or ended (either, but never a hang)
     phases: tuple = (0, 0)    # tx_phase, rx_phase: the transmit and receive dividers' start states
+    wake_most: int = WAKE_WORDS_MOST
 
 
 def cases():
@@ -55,6 +58,22 @@ def cases():
                     ("+expected_steer=2", "+expected_flags=2", "+flags_at_least", "+may_fail"), "ended")
                for offset in (20, 30, 45)]
     listed.append(Case("no_coupling", "tt_gap100um_offset8.75um.txt", ("+expect_fail", "+any_flag"), "failed"))
+
+    # command sequences: repeated and ignored commands, time-outs and stops, marker-valued data,
+    # a bit that misses the wake and a long stay in IDLE
+    listed += [Case(f"train_again{delay}", BINDING, ("+expected_steer=1", f"+train_again={delay}"))
+               for delay in (2, 5, 10)]
+    listed.append(Case("steer_timeout", BINDING, ("+expect_fail", "+timeout_stage=1", "+timeout_cycles=400",
+                                                  "+expected_flags=1"), "failed"))
+    listed.append(Case("deskew_timeout_override", BINDING,
+                       ("+expect_fail", "+timeout_stage=3", "+timeout_cycles=60", "+expected_flags=4",
+                        "+override_after_fail"), "failed"))
+    listed.append(Case("first_word_marker", BINDING, ("+expected_steer=1", "+first_word_marker")))
+    listed.append(Case("warm_wake_miss", BINDING,
+                       ("+expected_steer=1", "+held_warm", f"+wake_most={MISSED_WAKE_WORDS_MOST}"),
+                       wake_most=MISSED_WAKE_WORDS_MOST))
+    listed.append(Case("cold_entry_miss", BINDING, ("+expected_steer=1", "+held_cold")))
+    listed.append(Case("long_idle", BINDING, ("+expected_steer=1", "+long_idle")))
     return listed
 
 
@@ -143,8 +162,8 @@ def judge(case, text, status):
         return True, "training failed and ended"
     if "warm_wake_words" not in figures:
         return False, "no warm wake"
-    if figures["warm_wake_words"] > WAKE_WORDS_MOST:
-        return False, f"warm wake {figures['warm_wake_words']} words, over {WAKE_WORDS_MOST}"
+    if figures["warm_wake_words"] > case.wake_most:
+        return False, f"warm wake {figures['warm_wake_words']} words, over {case.wake_most}"
     took = "with bits flagged" if flagged else f"in {figures['cold_training_us']:g} us"
     return True, f"trained {took}, warm wake {figures['warm_wake_words']} words"
 

@@ -129,10 +129,12 @@ module deskew_search import domcap_pkg::*; (
       strobe_q          <= 1'b0;
       no_eye_q          <= 1'b0;
     end else if (load_codes_i) begin
+      sweeping_q  <= 1'b0;
       code_even_q <= load_even_i;
       code_odd_q  <= load_odd_i;
     end else if (load_strobe_i) begin
-      strobe_q <= strobe_i;
+      sweeping_q <= 1'b0;
+      strobe_q   <= strobe_i;
     end else if (toggle_i) begin
       strobe_q <= !strobe_q;
     end else if (step_b_i) begin
@@ -150,6 +152,10 @@ module deskew_search import domcap_pkg::*; (
           code_odd_q  <= 6'd32;
           strobe_q    <= 1'b0;
           no_eye_q    <= 1'b0;
+        end
+        // a sweep cut short by a stop leaves its last code in place
+        OpStop: begin
+          sweeping_q <= 1'b0;
         end
         OpDeskewStart: begin
           sweeping_q   <= 1'b1;

@@ -30,6 +30,22 @@ package domcap_pkg;
     logic [MaxBits-1:0][1:0] steer;
   } sideband_t;
 
+  // request and done tags cross between ctl_clk and the forwarded clock as gray codes, one bit
+  // moving a step
+  localparam int unsigned TagBits = 3;
+
+  typedef logic [TagBits-1:0] tag_t;
+
+  function automatic tag_t gray_next(tag_t gray);
+    tag_t binary;
+    binary = gray;
+    for (int unsigned i = 1; i < TagBits; i++) begin
+      binary ^= gray >> i;
+    end
+    binary = binary + tag_t'(1);
+    return binary ^ (binary >> 1);
+  endfunction
+
   // stages that the control sequencer hands to the training engine
   typedef enum logic [3:0] {
     StageStop,
@@ -67,6 +83,7 @@ package domcap_pkg;
     OpVerifyMeasure,
     OpVerifyFinish,
     OpActive,
+    OpWakeMiss,
     OpIdle,
     OpStop
   } lane_op_e;
@@ -85,6 +102,7 @@ package domcap_pkg;
 
   // flags of one bit
   typedef struct packed {
+    logic wake_fail;
     logic verify_fail;
     logic align_fail;
     logic no_eye;

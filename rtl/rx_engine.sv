@@ -4,7 +4,7 @@ module rx_engine import domcap_pkg::*; #(
   input  logic                 clk_i,
   input  logic                 rst_ni,
   input  logic                 step_b_i,
-  input  logic                 request_i,
+  input  tag_t                 request_i,
   input  stage_e               stage_i,
   input  settings_t            settings_i,
   input  logic [Bits-1:0]      in_service_i,
@@ -17,7 +17,8 @@ module rx_engine import domcap_pkg::*; #(
   output sideband_t            sideband_o,
   output logic                 settle_o,
   output logic                 clk_settle_o,
-  output logic                 done_o
+  output tag_t                 done_o,
+  output logic                 lost_o
 );
 
   // word counts less one
@@ -28,6 +29,9 @@ module rx_engine import domcap_pkg::*; #(
   localparam logic [7:0] AlignWords    = 8'd47;
   localparam logic [7:0] WatchWords    = 8'd63;
   localparam logic [7:0] ParkSteps     = 8'd13;
+  // a bit that has not seen the wake's marker pair eight words after the first bit did is taken
+  // out of service; ALIGN puts every bit on the same word, so one word would do
+  localparam logic [7:0] WakeWords     = 8'd7;
 
   typedef enum logic [4:0] {
     EngIdle,
@@ -58,14 +62,19 @@ module rx_engine import domcap_pkg::*; #(
     EngVerifyMeasure,
     EngVerifyFinish,
     EngActiveWait,
+    EngWakeMiss,
     EngLoad
   } engine_e;
 
-  // request handshake: the stage is taken when the synchronised toggle moves
-  logic   request_sync, taken_q, done_q;
+  // request handshake: the stage is taken when the synchronised tag moves, and the done tag
+  // returns it once the stage has finished
+  tag_t   request_sync, taken_q, done_q;
+  logic   lost_q, lost_d;
   stage_e stage_q;
 
-  synchroniser u_request_sync (
+  synchroniser #(
+    .Width(TagBits)
+  ) u_request_sync (
     .clk_i,
     .rst_ni,
     .d_i(request_i),
@@ -95,15 +104,16 @@ module rx_engine import domcap_pkg::*; #(
   logic [2:0]    age_q;
   lane_command_t command_q, command_d;
   sideband_t     sideband_q;
-  logic          settle_q, settle_d;
+  logic          settle_q;
   logic          clock_settled_q;
   logic          update, last, finish, load_d, load_q;
   logic [2:0]    pattern, other_pattern;
   logic          by_parity, by_service, steer_position, steer_centre, keep_patterns;
-  logic          all_running;
+  logic          all_running, any_running;
 
   assign last        = count_q == '0;
   assign all_running = &(running_i | ~in_service_i);
+  assign any_running = |(running_i & in_service_i);
 
   // a wait of some words, then a state whose count is set here
   function automatic logic [7:0] entry_count(engine_e state);
@@ -130,8 +140,8 @@ module rx_engine import domcap_pkg::*; #(
     sighted_d  = sighted_q;
     retried_d  = retried_q;
     first_d    = 1'b0;
-    settle_d   = settle_q;
     load_d     = 1'b0;
+    lost_d     = lost_q;
     finish     = 1'b0;
 
     update         = 1'b0;
@@ -167,7 +177,6 @@ module rx_engine import domcap_pkg::*; #(
               update       = 1'b1;
               pattern      = PatternWake;
               steer_centre = 1'b1;
-              settle_d     = 1'b1;
               count_d      = SettleWords;
               state_d      = EngWakeSettle;
             end
@@ -189,6 +198,7 @@ module rx_engine import domcap_pkg::*; #(
               update        = 1'b1;
               pattern       = PatternData;
               by_service    = 1'b1;
+              sighted_d     = 1'b0;
               state_d       = EngActiveWait;
             end
             StageIdle: begin
@@ -206,7 +216,6 @@ module rx_engine import domcap_pkg::*; #(
             default: begin
               command_d.op = OpStop;
               update       = 1'b1;
-              settle_d     = 1'b0;
               state_d      = EngHold;
             end
           endcase
@@ -228,7 +237,6 @@ module rx_engine import domcap_pkg::*; #(
       // wake: 1010 with settle held for the sideband and 32 bits, then the level pattern
       EngWakeSettle: begin
         if (last) begin
-          settle_d = 1'b0;
           update   = 1'b1;
           pattern  = PatternLevel;
           count_d  = SidebandWords;
@@ -437,8 +445,25 @@ module rx_engine import domcap_pkg::*; #(
         state_d      = EngHold;
       end
 
+      // the wait for the first bit to see the marker pair ends by the stage's time-out; the
+      // other bits then get WakeWords more
       EngActiveWait: begin
-        finish = last && all_running;
+        if (all_running && (last || sighted_q)) begin
+          finish = 1'b1;
+        end else if (!sighted_q) begin
+          if (any_running && last) begin
+            sighted_d = 1'b1;
+            count_d   = WakeWords;
+          end
+        end else if (last) begin
+          command_d.op = OpWakeMiss;
+          lost_d       = 1'b1;
+          count_d      = HoldWords;
+          state_d      = EngWakeMiss;
+        end
+      end
+      EngWakeMiss: begin
+        finish = last;
       end
 
       EngLoad: begin
@@ -485,8 +510,9 @@ module rx_engine import domcap_pkg::*; #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      taken_q          <= 1'b0;
-      done_q           <= 1'b0;
+      taken_q          <= '0;
+      done_q           <= '0;
+      lost_q           <= 1'b0;
       stage_q          <= StageStop;
       search_wait_q    <= '0;
       search_measure_q <= '0;
@@ -514,8 +540,12 @@ module rx_engine import domcap_pkg::*; #(
     end else begin
       load_q <= 1'b0;
       if (request_sync != taken_q) begin
-        // a new stage abandons the one in progress
+        // a new stage abandons the one in progress, whose tag is returned as it goes
         taken_q          <= request_sync;
+        done_q           <= taken_q;
+        lost_q           <= 1'b0;
+        settle_q         <= 1'b0;
+        if (settle_q) clock_settled_q <= 1'b1;
         stage_q          <= stage_i;
         search_wait_q    <= less_one(settings_i.search_wait, 8'd255);
         search_measure_q <= less_one(settings_i.search_measure, 8'd31);
@@ -538,8 +568,9 @@ module rx_engine import domcap_pkg::*; #(
         first_q    <= first_d;
         command_q  <= command_d;
         load_q     <= load_d;
-        settle_q   <= settle_d;
-        if (settle_q && !settle_d) clock_settled_q <= 1'b1;
+        lost_q     <= lost_d;
+        settle_q   <= state_d == EngWakeSettle;
+        if (settle_q && state_d != EngWakeSettle) clock_settled_q <= 1'b1;
         sideband_q <= sideband_d;
         age_q      <= update ? 3'd0 : (age_q == '1 ? age_q : age_q + 3'd1);
         if (finish) begin
@@ -557,8 +588,42 @@ module rx_engine import domcap_pkg::*; #(
   // would move its plate off the level the running clock holds it at
   assign clk_settle_o = settle_q && !clock_settled_q;
   assign done_o     = done_q;
+  assign lost_o     = lost_q;
 
   logic unused_settings;
   assign unused_settings = ^{settings_i.no_signal_min, settings_i.out_of_range_ratio};
+
+`ifndef SYNTHESIS
+`ifndef __ICARUS__
+  // Icarus and Yosys read none of these
+
+  // settings and stage are held by the control side from one request tag to the next
+  settings_held: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    state_q != EngIdle && request_i == taken_q |-> $stable(settings_i))
+    else $error("settings changed while the engine ran a stage");
+
+  stage_held: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    state_q != EngIdle && request_i == taken_q |-> stage_i == stage_q)
+    else $error("stage changed while the engine ran one");
+
+  done_tag_step: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    $countones(done_q ^ $past(done_q)) <= 1)
+    else $error("done tag moved by more than one bit");
+
+  // settle only during WAKE's own settle words
+  settle_in_wake: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    settle_q |-> state_q == EngWakeSettle && stage_q == StageWake)
+    else $error("settle high outside WAKE, engine state %0d", state_q);
+
+  clock_settle_within_settle: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    clk_settle_o |-> settle_q)
+    else $error("clk_settle high without settle");
+
+  // the transmitter takes a sideband update only when the one before has gone through
+  sideband_spacing: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    sideband_q.update != $past(sideband_q.update) |-> $past(age_q) >= 3'd4)
+    else $error("sideband updates %0d words apart", $past(age_q));
+`endif
+`endif
 
 endmodule

@@ -329,9 +329,12 @@ module rx_lane import domcap_pkg::*; #(
       second_q     <= 1'b0;
       early_q      <= 1'b0;
       sighted_q    <= 1'b0;
-    end else if (load_i && load_state_i) begin
-      slip_q       <= load_data_i[7:4];
-      word_delay_q <= load_data_i[3];
+    end else if (load_i) begin
+      align_fail_q <= 1'b0;
+      if (load_state_i) begin
+        slip_q       <= load_data_i[7:4];
+        word_delay_q <= load_data_i[3];
+      end
     end else if (step_b_i) begin
       seen_q <= !align_fail_q && word == SyncWord;
       unique case (command_q.op)
@@ -382,9 +385,26 @@ module rx_lane import domcap_pkg::*; #(
     end
   end
 
+  // wake detector
+  typedef enum logic [2:0] {
+    RunOff,
+    RunArming,
+    RunArmed,
+    RunMarker,
+    RunFirst,
+    RunOn
+  } run_e;
+
+  run_e run_q;
+
   // verify on the serial stream: words with an error, at most 128
   logic [7:0]  errors_q;
-  logic        ones_q, zeros_q, verify_fail_q, in_service_q;
+  logic        ones_q, zeros_q, verify_fail_q, wake_fail_q, in_service_q;
+  logic        missed;
+
+  // a bit in service that has not seen the wake's marker pair when the engine gives up on it
+  assign missed = command_q.op == OpWakeMiss && in_service_q && run_q != RunOn
+                  && run_q != RunFirst;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -392,15 +412,28 @@ module rx_lane import domcap_pkg::*; #(
       ones_q        <= 1'b0;
       zeros_q       <= 1'b0;
       verify_fail_q <= 1'b0;
+      wake_fail_q   <= 1'b0;
       in_service_q  <= 1'b0;
     end else if (load_i) begin
-      in_service_q <= 1'b1;
+      verify_fail_q <= 1'b0;
+      wake_fail_q   <= 1'b0;
+      in_service_q  <= 1'b1;
     end else if (step_b_i) begin
       unique case (command_q.op)
         OpReset: begin
           errors_q      <= '0;
           verify_fail_q <= 1'b0;
+          wake_fail_q   <= 1'b0;
           in_service_q  <= 1'b0;
+        end
+        OpStop: begin
+          in_service_q <= 1'b0;
+        end
+        OpWakeMiss: begin
+          if (missed) begin
+            wake_fail_q  <= 1'b1;
+            in_service_q <= 1'b0;
+          end
         end
         OpVerifyMeasure: begin
           if (command_q.clear) begin
@@ -421,16 +454,8 @@ module rx_lane import domcap_pkg::*; #(
   end
 
   // wake detection and descrambler
-  typedef enum logic [2:0] {
-    RunOff,
-    RunArming,
-    RunArmed,
-    RunMarker,
-    RunOn
-  } run_e;
-
-  run_e        run_q;
   logic [2:0]  arm_count_q;
+  logic [1:0]  markers_q;
   logic [14:0] scrambler_q;
   logic [15:0] word_q, data_q;
   logic        level_q, marker_q;
@@ -452,6 +477,7 @@ module rx_lane import domcap_pkg::*; #(
     if (!rst_ni) begin
       run_q       <= RunOff;
       arm_count_q <= '0;
+      markers_q   <= '0;
       scrambler_q <= ScramblerSeed;
       data_q      <= '0;
     end else if (step_a_i) begin
@@ -463,17 +489,26 @@ module rx_lane import domcap_pkg::*; #(
             run_q <= RunArmed;
           end
         end
+        // exactly the wake's marker words, then data whatever its value; a lone marker is no wake
         RunArmed: begin
           if (marker_q) begin
-            run_q <= RunMarker;
+            run_q     <= RunMarker;
+            markers_q <= 2'd1;
           end
         end
         RunMarker: begin
           if (!marker_q) begin
-            run_q       <= RunOn;
-            data_q      <= word_q ^ scrambler_word(ScramblerSeed);
-            scrambler_q <= scrambler_advance(ScramblerSeed);
+            run_q <= RunArmed;
+          end else if (markers_q == 2'(MarkerWords - 1)) begin
+            run_q <= RunFirst;
+          end else begin
+            markers_q <= markers_q + 2'd1;
           end
+        end
+        RunFirst: begin
+          run_q       <= RunOn;
+          data_q      <= word_q ^ scrambler_word(ScramblerSeed);
+          scrambler_q <= scrambler_advance(ScramblerSeed);
         end
         RunOn: begin
           data_q      <= word_q ^ scrambler_word(scrambler_q);
@@ -484,6 +519,11 @@ module rx_lane import domcap_pkg::*; #(
       unique case (command_q.op)
         OpReset, OpStop: begin
           run_q <= RunOff;
+        end
+        OpWakeMiss: begin
+          if (missed) begin
+            run_q <= RunOff;
+          end
         end
         OpActive: begin
           if (!in_service_q) begin
@@ -506,6 +546,7 @@ module rx_lane import domcap_pkg::*; #(
   assign codes_o.slip       = slip_q;
   assign codes_o.word_delay = word_delay_q;
 
+  assign flags_o.wake_fail    = wake_fail_q;
   assign flags_o.verify_fail  = verify_fail_q;
   assign flags_o.align_fail   = align_fail_q;
   assign flags_o.no_eye       = no_eye;
@@ -516,7 +557,8 @@ module rx_lane import domcap_pkg::*; #(
   assign sync_seen_o   = seen_q;
   assign unclear_o     = unclear_q;
   assign in_service_o  = in_service_q;
-  assign running_o     = run_q == RunOn;
+  // running from the word before the first data word, so data_valid comes with that word
+  assign running_o     = run_q == RunFirst || run_q == RunOn;
   assign data_o        = data_q;
 
   for (genvar p = 0; p < 3; p++) begin : gen_separation
@@ -529,5 +571,18 @@ module rx_lane import domcap_pkg::*; #(
   logic unused_settings;
   assign unused_settings = ^{settings_i.search_wait, settings_i.search_measure,
                              settings_i.deskew_wait, settings_i.deskew_measure};
+
+`ifndef SYNTHESIS
+`ifndef __ICARUS__
+  // Icarus and Yosys read none of these
+  flagged_out_of_service: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    align_fail_q || verify_fail_q || wake_fail_q |-> !in_service_q)
+    else $error("bit %0d in service with flags %05b", BitIndex, flags_o);
+
+  running_in_service: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    run_q == RunOn |-> in_service_q)
+    else $error("bit %0d descrambles out of service", BitIndex);
+`endif
+`endif
 
 endmodule

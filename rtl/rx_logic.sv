@@ -69,7 +69,7 @@ module rx_logic import domcap_pkg::*; #(
   logic [BITS-1:0][2:0][7:0]  separation;
   logic [BITS-1:0]            sync_seen, unclear, in_service, running;
   logic [BITS-1:0][1:0]       steer;
-  logic                       any_sync_q, any_unclear_q, all_running_q;
+  logic                       any_sync_q, any_unclear_q, all_running_q, wake_seen_q;
 
   // the lanes' summaries, taken in step A between two steps B
   always_ff @(posedge clk_i or negedge core_rst_n_q) begin
@@ -77,10 +77,12 @@ module rx_logic import domcap_pkg::*; #(
       any_sync_q    <= 1'b0;
       any_unclear_q <= 1'b0;
       all_running_q <= 1'b0;
+      wake_seen_q   <= 1'b0;
     end else begin
       any_sync_q    <= |sync_seen;
       any_unclear_q <= |unclear;
       all_running_q <= &(running | ~in_service) && |in_service;
+      wake_seen_q   <= |(running & in_service);
     end
   end
 
@@ -128,7 +130,8 @@ module rx_logic import domcap_pkg::*; #(
 
   assign data_valid_o = data_valid_q;
 
-  logic   request, done;
+  tag_t   request, done;
+  logic   lost;
   stage_e stage;
 
   rx_engine #(
@@ -150,7 +153,8 @@ module rx_logic import domcap_pkg::*; #(
     .sideband_o,
     .settle_o,
     .clk_settle_o,
-    .done_o      (done)
+    .done_o      (done),
+    .lost_o      (lost)
   );
 
   // ctl_clk domain
@@ -175,13 +179,13 @@ module rx_logic import domcap_pkg::*; #(
     .count_o   (clock_count)
   );
 
-  logic running_sync;
+  logic wake_seen_sync;
 
-  synchroniser u_running_sync (
+  synchroniser u_wake_seen_sync (
     .clk_i (ctl_clk_i),
     .rst_ni(ctl_rst_n),
-    .d_i   (all_running_q),
-    .q_o   (running_sync)
+    .d_i   (wake_seen_q),
+    .q_o   (wake_seen_sync)
   );
 
   logic             train, idle, wake, load_request;
@@ -190,9 +194,9 @@ module rx_logic import domcap_pkg::*; #(
   flags_t           timeout_flags;
   logic [3:0]       state;
   logic             busy, trained, failed, verified, timed_out, no_clock;
-  logic             done_event, failed_event;
+  logic             done_event, failed_event, lost_event;
 
-  // lane results and in_service hold still whenever the engine's done toggle has moved
+  // lane results, in_service and lost hold still whenever the engine's done tag has moved
   rx_sequencer u_sequencer (
     .clk_i           (ctl_clk_i),
     .rst_ni          (ctl_rst_n),
@@ -202,8 +206,9 @@ module rx_logic import domcap_pkg::*; #(
     .load_i          (load_request),
     .timeout_i       (timeout),
     .done_i          (done),
+    .lost_i          (lost),
     .any_in_service_i(|in_service),
-    .running_i       (running_sync),
+    .wake_seen_i     (wake_seen_sync),
     .clock_valid_i   (clock_valid),
     .clock_ok_i      (clock_ok),
     .request_o       (request),
@@ -219,7 +224,8 @@ module rx_logic import domcap_pkg::*; #(
     .timed_out_o     (timed_out),
     .no_clock_o      (no_clock),
     .done_event_o    (done_event),
-    .failed_event_o  (failed_event)
+    .failed_event_o  (failed_event),
+    .lost_event_o    (lost_event)
   );
 
   rx_registers #(
@@ -251,6 +257,7 @@ module rx_logic import domcap_pkg::*; #(
     .clock_count_i  (clock_count),
     .done_event_i   (done_event),
     .failed_event_i (failed_event),
+    .lost_event_i   (lost_event),
     .settings_o     (settings),
     .load_lane_o    (load_lane),
     .load_state_o   (load_state),

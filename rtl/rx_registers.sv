@@ -28,6 +28,7 @@ module rx_registers import domcap_pkg::*; #(
   input  logic [6:0]                clock_count_i,
   input  logic                      done_event_i,
   input  logic                      failed_event_i,
+  input  logic                      lost_event_i,
   // lanes
   output settings_t                 settings_o,
   output logic [3:0]                load_lane_o,
@@ -61,7 +62,7 @@ module rx_registers import domcap_pkg::*; #(
   localparam settings_t SettingsReset = {8'd16, 8'd12, 8'd3, 8'd8, 7'd8, 8'd196};
 
   logic             override_q;
-  logic [1:0]       interrupt_q;
+  logic [2:0]       interrupt_q;
   logic [6:0][15:0] timeout_q;
   settings_t        live_q, settings_q;
   flags_t           timeout_flags_q;
@@ -105,7 +106,7 @@ module rx_registers import domcap_pkg::*; #(
       if (write) begin
         unique case (reg_addr_i)
           AddressControl:   override_q  <= reg_wdata_i[3];
-          AddressInterrupt: interrupt_q <= interrupt_q & ~reg_wdata_i[1:0];
+          AddressInterrupt: interrupt_q <= interrupt_q & ~reg_wdata_i[2:0];
           8'h10, 8'h14, 8'h18, 8'h1c, 8'h20, 8'h24, 8'h28: begin
             timeout_q[3'(reg_addr_i[7:2] - 6'd4)] <= reg_wdata_i[15:0];
           end
@@ -128,10 +129,13 @@ module rx_registers import domcap_pkg::*; #(
       if (failed_event_i) begin
         interrupt_q[1] <= 1'b1;
       end
+      if (lost_event_i) begin
+        interrupt_q[2] <= 1'b1;
+      end
       if (snapshot_i) begin
         settings_q <= live_q;
       end
-      if (train_o) begin
+      if (train_o && !busy_i) begin
         timeout_flags_q <= '0;
       end else if (timeout_i) begin
         timeout_flags_q <= timeout_flags_q | timeout_flags_i;
@@ -169,7 +173,7 @@ module rx_registers import domcap_pkg::*; #(
           AddressControl:   read_data = {28'd0, override_q, 3'd0};
           AddressStatus:    read_data = {16'(in_service), 6'd0, no_clock_i, timed_out_i,
                                          verified_i, failed_i, done_i, busy_i, state_i};
-          AddressInterrupt: read_data = {30'd0, interrupt_q};
+          AddressInterrupt: read_data = {29'd0, interrupt_q};
           AddressClock:     read_data = {25'd0, clock_count_i};
           8'h10, 8'h14, 8'h18, 8'h1c, 8'h20, 8'h24, 8'h28: begin
             read_data = {16'd0, timeout_q[3'(reg_addr_i[7:2] - 6'd4)]};
@@ -186,7 +190,7 @@ module rx_registers import domcap_pkg::*; #(
                      1'b0, codes.vref_even};
       end
       2'b10: begin
-        read_data = {error_count, 3'd0, flags, codes.slip, codes.word_delay,
+        read_data = {error_count, 2'd0, flags, codes.slip, codes.word_delay,
                      codes.strobe_sel, codes.steer};
       end
       default: begin
@@ -213,5 +217,21 @@ module rx_registers import domcap_pkg::*; #(
   assign load_lane_o  = load_lane_q;
   assign load_state_o = load_state_q;
   assign load_data_o  = load_data_q;
+
+`ifndef SYNTHESIS
+`ifndef __ICARUS__
+  // Icarus and Yosys read none of these
+
+  // the lanes' results cross unsynchronised, held still by the engine while nothing is busy
+  lane_results_held: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    !busy_i && !$past(busy_i) |-> $stable(codes_i) && $stable(flags_i) && $stable(error_count_i)
+                                  && $stable(separation_i))
+    else $error("lane results moved while the sequencer was not busy");
+
+  load_held: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    busy_i |-> $stable(load_lane_q) && $stable(load_state_q) && $stable(load_data_q))
+    else $error("a per-bit write changed the load while the sequencer was busy");
+`endif
+`endif
 
 endmodule

@@ -6,12 +6,13 @@ module rx_sequencer import domcap_pkg::*; (
   input  logic             wake_i,
   input  logic             load_i,
   input  logic [6:0][15:0] timeout_i,
-  input  logic             done_i,
+  input  tag_t             done_i,
+  input  logic             lost_i,
   input  logic             any_in_service_i,
-  input  logic             running_i,
+  input  logic             wake_seen_i,
   input  logic             clock_valid_i,
   input  logic             clock_ok_i,
-  output logic             request_o,
+  output tag_t             request_o,
   output stage_e           stage_o,
   output logic             snapshot_o,
   output logic             timeout_o,
@@ -24,7 +25,8 @@ module rx_sequencer import domcap_pkg::*; (
   output logic             timed_out_o,
   output logic             no_clock_o,
   output logic             done_event_o,
-  output logic             failed_event_o
+  output logic             failed_event_o,
+  output logic             lost_event_o
 );
 
   typedef enum logic [3:0] {
@@ -44,20 +46,22 @@ module rx_sequencer import domcap_pkg::*; (
     SeqFailed
   } sequencer_e;
 
-  logic       done_sync;
+  tag_t       done_sync, request_q;
   sequencer_e state_q, state_d, return_q, return_d;
-  logic       request_q, issued_q;
+  logic       issued_q;
   stage_e     stage_q;
   logic [15:0] timer_q;
   logic [1:0]  gap_q;
   logic        training_q, training_d;
-  logic        running_last_q;
+  logic        wake_seen_last_q;
   logic        done_q, failed_q, verified_q, timed_out_q;
   logic        complete, expired, issue;
   stage_e      stage;
   logic [15:0] timeout;
 
-  synchroniser u_done_sync (
+  synchroniser #(
+    .Width(TagBits)
+  ) u_done_sync (
     .clk_i,
     .rst_ni,
     .d_i(done_i),
@@ -85,10 +89,12 @@ module rx_sequencer import domcap_pkg::*; (
     endcase
   end
 
-  // waiting states issue no command and are not busy
-  logic commanded;
+  // waiting states issue no command and are not busy; a train command is taken only in them, so
+  // every request is answered by the stage that it started
+  logic commanded, start;
   assign commanded = state_q != SeqOff && state_q != SeqActive && state_q != SeqIdle
                      && state_q != SeqFailed;
+  assign start     = train_i && !commanded;
 
   // commands go out at least three cycles apart, so the engine never misses a toggle
   assign issue = commanded && !issued_q && gap_q == 2'd3;
@@ -105,7 +111,7 @@ module rx_sequencer import domcap_pkg::*; (
       SeqAlign:  if (complete) state_d = SeqVerify;
       SeqVerify: if (complete) state_d = sequencer_e'(any_in_service_i ? SeqEnter : SeqStop);
       SeqEnter:  if (complete) begin
-        state_d    = SeqActive;
+        state_d    = sequencer_e'(any_in_service_i ? SeqActive : SeqStop);
         training_d = 1'b0;
       end
       SeqActive: begin
@@ -114,9 +120,10 @@ module rx_sequencer import domcap_pkg::*; (
         end
       end
       SeqIdleEnter: if (complete) state_d = SeqIdle;
+      // no time-out: the memory may stay in self-refresh for as long as it likes
       SeqIdle: begin
-        // warm wake at the transmitter, or a wake from here through the sideband
-        if ((running_i && !running_last_q) || wake_i) begin
+        // warm wake at the transmitter, seen by a first bit, or a wake from here through the sideband
+        if ((wake_seen_i && !wake_seen_last_q) || wake_i) begin
           state_d = SeqEnter;
         end
       end
@@ -138,7 +145,7 @@ module rx_sequencer import domcap_pkg::*; (
       return_d = sequencer_e'(state_q == SeqFailed ? SeqOff : state_q);
     end
 
-    if (train_i) begin
+    if (start) begin
       state_d    = SeqWake;
       training_d = 1'b1;
     end
@@ -148,7 +155,7 @@ module rx_sequencer import domcap_pkg::*; (
     if (!rst_ni) begin
       state_q     <= SeqOff;
       return_q    <= SeqOff;
-      request_q   <= 1'b0;
+      request_q   <= '0;
       issued_q    <= 1'b0;
       stage_q     <= StageStop;
       timer_q     <= '0;
@@ -158,16 +165,16 @@ module rx_sequencer import domcap_pkg::*; (
       failed_q    <= 1'b0;
       verified_q  <= 1'b0;
       timed_out_q <= 1'b0;
-      running_last_q <= 1'b0;
+      wake_seen_last_q <= 1'b0;
     end else begin
-      running_last_q <= running_i;
+      wake_seen_last_q <= wake_seen_i;
       state_q    <= state_d;
       return_q   <= return_d;
       training_q <= training_d;
       gap_q      <= gap_q == 2'd3 ? gap_q : gap_q + 2'd1;
 
       if (issue) begin
-        request_q <= ~request_q;
+        request_q <= gray_next(request_q);
         stage_q   <= stage;
         timer_q   <= timeout;
         issued_q  <= 1'b1;
@@ -175,11 +182,11 @@ module rx_sequencer import domcap_pkg::*; (
       end else if (issued_q && timer_q != '0) begin
         timer_q <= timer_q - 16'd1;
       end
-      if (state_d != state_q || train_i) begin
+      if (state_d != state_q || start) begin
         issued_q <= 1'b0;
       end
 
-      if (train_i) begin
+      if (start) begin
         done_q      <= 1'b0;
         failed_q    <= 1'b0;
         verified_q  <= 1'b0;
@@ -188,7 +195,7 @@ module rx_sequencer import domcap_pkg::*; (
         if (state_q == SeqVerify && complete) begin
           verified_q <= 1'b1;
         end
-        if (state_q == SeqEnter && complete && training_q) begin
+        if (done_event_o) begin
           done_q <= 1'b1;
         end
         if (state_d == SeqFailed && state_q != SeqFailed) begin
@@ -209,6 +216,7 @@ module rx_sequencer import domcap_pkg::*; (
       SeqDeskew:         timeout_flags_o.no_eye      = 1'b1;
       SeqAlign:          timeout_flags_o.align_fail  = 1'b1;
       SeqVerify:         timeout_flags_o.verify_fail = 1'b1;
+      SeqEnter:          timeout_flags_o.wake_fail   = 1'b1;
       default: ;
     endcase
   end
@@ -224,7 +232,32 @@ module rx_sequencer import domcap_pkg::*; (
   assign verified_o     = verified_q;
   assign timed_out_o    = timed_out_q;
   assign no_clock_o     = clock_valid_i && !clock_ok_i;
-  assign done_event_o   = state_q == SeqEnter && complete && training_q;
+  assign done_event_o   = state_q == SeqEnter && complete && training_q && any_in_service_i;
   assign failed_event_o = state_d == SeqFailed && state_q != SeqFailed;
+  assign lost_event_o   = state_q == SeqEnter && complete && lost_i;
+
+`ifndef SYNTHESIS
+`ifndef __ICARUS__
+  // Icarus and Yosys read none of these
+
+  // stage exits
+  stage_left_by_event: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    commanded && state_d != state_q |-> complete || expired)
+    else $error("sequencer left %0d with its request neither done nor timed out", state_q);
+
+  // crossings
+  request_tag_step: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    $countones(request_q ^ $past(request_q)) <= 1)
+    else $error("request tag moved by more than one bit");
+
+  stage_held_with_request: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    request_q == $past(request_q) |-> stage_q == $past(stage_q))
+    else $error("stage changed without a new request tag");
+
+  results_stable_at_completion: assert property (@(posedge clk_i) disable iff (!rst_ni)
+    complete |-> $stable(lost_i) && $stable(any_in_service_i))
+    else $error("lane results moved as the engine's done tag arrived");
+`endif
+`endif
 
 endmodule

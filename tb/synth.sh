@@ -15,7 +15,7 @@ failures=0
 # the flops their resets and enables as synth does
 for top in tx_logic rx_logic; do
   if ! yosys -q -l "$log_dir/$top.log" -p "
-      read_slang $(echo $sources) --top $top
+      read_slang -D SYNTHESIS $(echo $sources) --top $top
       hierarchy -check -top $top
       proc
       flatten

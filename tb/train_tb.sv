@@ -12,13 +12,16 @@ module train_tb;
   localparam logic [7:0] TimeoutWake   = 8'h10;
   localparam int         WakeTimeout   = 300;
   localparam int         WakeWordsMost = 32;
+  int                    wake_most;
+  localparam int         HeldWords     = 100;
+  localparam int         ShortTimeout  = 200;
   localparam string      StageNames [8] = '{"off", "wake", "steer", "park", "deskew", "align",
                                             "verify", "active_entry"};
 
   logic                  enable, tx_clk, rx_clk, ctl_clk, rst_n, ctl_rst_n;
   logic [Bits-1:0][15:0] tx_data, rx_data;
   logic                  word_ready, wake, fwd_en, fwd_en_channel, settle, clk_settle, data_valid;
-  logic [Bits-1:0][7:0]  tx_bits, rx_q;
+  logic [Bits-1:0][7:0]  tx_bits, rx_q, rx_q_model;
   logic [Bits-1:0][5:0]  tx_en;
   logic [Bits-1:0][6:0]  vref_even, vref_odd;
   logic [Bits-1:0][5:0]  deskew_even, deskew_odd;
@@ -62,7 +65,7 @@ module train_tb;
     .deskew_odd_i (deskew_odd),
     .strobe_sel_i (strobe_sel),
     .rx_clk_o     (rx_clk),
-    .rx_q_o       (rx_q)
+    .rx_q_o       (rx_q_model)
   );
 
   rx_logic #(
@@ -103,25 +106,40 @@ module train_tb;
 
   // case controls
   bit         no_clock, expect_fail, may_fail, train_only, marker_data, flags_at_least, any_flag;
-  int         expected_steer;
+  bit         first_word_marker, held_warm, held_cold, long_idle, override_after_fail;
+  int         expected_steer, train_again, timeout_stage, timeout_cycles, held_bit;
   int         limit_us;
-  logic [4:0] expected_flags;
+  logic [5:0] expected_flags;
   string      out_dir;
   int         trace_file;
 
   assign fwd_en_channel = fwd_en && !no_clock;
+
+  // one bit's deser4 outputs held still, as if its slicers saw nothing
+  logic [Bits-1:0] held;
+  always_comb begin
+    for (int k = 0; k < Bits; k++) rx_q[k] = held[k] ? 8'h00 : rx_q_model[k];
+  end
+
+  task automatic hold_bit();
+    $display("holding bit %0d for %0d words", held_bit, HeldWords);
+    held[held_bit] = 1'b1;
+    repeat (2 * HeldWords) @(posedge rx_clk);
+    held[held_bit] = 1'b0;
+  endtask
 
   initial begin
     ctl_clk = 1'b0;
     forever #(CtlPeriodPs / 2.0) ctl_clk = ~ctl_clk;
   end
 
-  // user words: a count and the bit index, so a received word shows its own place
+  // user words: a count and the bit index, so a received word shows its own place; the count
+  // moves on falling edges, clear of the rising edge that takes the word
   logic [11:0] count;
   initial begin
     count = '0;
     forever begin
-      @(posedge tx_clk);
+      @(negedge tx_clk);
       if (word_ready) count = count + 12'd1;
     end
   end
@@ -134,15 +152,26 @@ module train_tb;
   for (genvar k = 0; k < Bits; k++) begin : gen_probe
     assign tx_scrambler[k] = u_tx.gen_lane[k].u_lane.scrambler_q;
     assign tx_steer[k]     = u_tx.gen_lane[k].u_lane.steer_q;
+    assign tx_pattern[k]   = u_tx.gen_lane[k].u_lane.pattern_q;
+    assign tx_markers[k]   = u_tx.gen_lane[k].u_lane.markers_q;
     assign high_even[k]    = u_rx.gen_lane[k].u_lane.u_level_even.high_q;
     assign low_even[k]     = u_rx.gen_lane[k].u_lane.u_level_even.code_q;
     assign high_odd[k]     = u_rx.gen_lane[k].u_lane.u_level_odd.high_q;
     assign low_odd[k]      = u_rx.gen_lane[k].u_lane.u_level_odd.code_q;
   end
 
+  // a first word after the markers that scrambles to the marker itself (0x8bc5 on bit 0)
+  function automatic logic [15:0] marker_first_word(int k);
+    return MarkerWord ^ scrambler_word(scrambler_seed(k));
+  endfunction
+
   always_comb begin
     for (int k = 0; k < Bits; k++) begin
-      tx_data[k] = marker_data ? MarkerWord ^ scrambler_word(tx_scrambler[k]) : {count, 4'(k)};
+      if (marker_data || (first_word_marker && tx_scrambler[k] == scrambler_seed(k))) begin
+        tx_data[k] = MarkerWord ^ scrambler_word(tx_scrambler[k]);
+      end else begin
+        tx_data[k] = {count, 4'(k)};
+      end
     end
   end
 
@@ -178,6 +207,41 @@ module train_tb;
     if (clk_settle && !settle) fail("clk_settle high without settle");
   end
 
+  // every request completes only once the engine has answered it since it was issued
+  int engine_answers;
+  initial begin
+    engine_answers = 0;
+    forever begin
+      @(u_rx.u_engine.done_q);
+      engine_answers++;
+    end
+  end
+
+  // settle only in WAKE, or in the stop that follows its time-out
+  localparam logic [3:0] SeqWake = 4'd1, SeqEnter = 4'd7, SeqStop = 4'd12;
+  initial begin
+    int  answers_at_issue;
+    bit  settle_seen, early_seen;
+    answers_at_issue = 0;
+    settle_seen      = 1'b0;
+    early_seen       = 1'b0;
+    forever begin
+      @(posedge ctl_clk);
+      if (u_rx.u_sequencer.complete && engine_answers == answers_at_issue && !early_seen) begin
+        fail($sformatf("sequencer state %0d completed with no answer from the engine",
+                       u_rx.u_sequencer.state_q));
+        early_seen = 1'b1;
+      end
+      if (u_rx.u_sequencer.issue) answers_at_issue = engine_answers;
+      @(negedge ctl_clk);
+      if ((settle || clk_settle) && u_rx.u_sequencer.state_q != SeqWake
+          && u_rx.u_sequencer.state_q != SeqStop && !settle_seen) begin
+        fail($sformatf("settle high in sequencer state %0d", u_rx.u_sequencer.state_q));
+        settle_seen = 1'b1;
+      end
+    end
+  end
+
   // the bench drives on falling edges, the logic samples on rising edges
   task automatic write_register(input logic [7:0] address, input logic [31:0] value);
     @(negedge ctl_clk);
@@ -197,41 +261,79 @@ module train_tb;
     value  = reg_rdata;
   endtask
 
-  // received words: every in-service bit shows the same count, one more than the last
+  // count of the first data word that each bit sends after its markers
+  logic [Bits-1:0][11:0] first_sent_count;
+  logic [Bits-1:0][2:0]  tx_pattern;
+  logic [Bits-1:0][1:0]  tx_markers;
+  initial begin
+    first_sent_count = '0;
+    forever begin
+      @(posedge tx_clk);
+      for (int k = 0; k < Bits; k++) begin
+        if (!u_tx.phase_q && tx_pattern[k] == PatternData && tx_markers[k] == '0
+            && tx_scrambler[k] == scrambler_seed(k)) begin
+          first_sent_count[k] = tx_data[k][15:4];
+        end
+      end
+    end
+  end
+
+  // received words: every in-service bit shows the same count, one more than the last, after the
+  // first word where that one scrambles to the marker; data_valid is high one cycle a word, so a
+  // gap is two cycles without it
   int          good_words, bad_words;
   real         first_good_ps;
   initial begin
     logic [11:0] last_count, word_count;
-    bit          have_last, good, found;
+    bit          have_last, good, found, first_word;
+    int          quiet_cycles;
     good_words    = 0;
     bad_words     = 0;
     first_good_ps = 0.0;
     have_last     = 1'b0;
+    first_word    = 1'b1;
     last_count    = '0;
+    quiet_cycles  = 0;
     forever begin
       @(posedge rx_clk);
-      if (!data_valid) begin
-        have_last = 1'b0;
-      end else begin
-        good       = 1'b1;
-        found      = 1'b0;
-        word_count = '0;
-        for (int k = 0; k < Bits; k++) begin
-          if (u_rx.in_service[k]) begin
-            if (!found) word_count = rx_data[k][15:4];
-            found = 1'b1;
-            good &= rx_data[k][3:0] == 4'(k) && rx_data[k][15:4] == word_count;
+      quiet_cycles = data_valid ? 0 : quiet_cycles + 1;
+      if (quiet_cycles > 1) begin
+        have_last  = 1'b0;
+        first_word = 1'b1;
+      end
+      if (data_valid) begin
+        good = 1'b1;
+        if (first_word && first_word_marker) begin
+          for (int k = 0; k < Bits; k++) begin
+            if (u_rx.in_service[k]) good &= rx_data[k] == marker_first_word(k);
           end
+        end else begin
+          found      = 1'b0;
+          word_count = '0;
+          for (int k = 0; k < Bits; k++) begin
+            if (u_rx.in_service[k]) begin
+              if (!found) word_count = rx_data[k][15:4];
+              found = 1'b1;
+              good &= rx_data[k][3:0] == 4'(k) && rx_data[k][15:4] == word_count;
+              // no word lost at the start, unless a held bit kept the group waiting
+              if (first_word && !held_warm && !held_cold && word_count != first_sent_count[k]) begin
+                good = 1'b0;
+                $display("bit %0d's first word after a wake has count %0h, sent %0h", k, word_count,
+                         first_sent_count[k]);
+              end
+            end
+          end
+          if (have_last) good &= word_count == last_count + 12'd1;
+          last_count = word_count;
+          have_last  = 1'b1;
         end
-        if (have_last) good &= word_count == last_count + 12'd1;
+        first_word = 1'b0;
         if (good) begin
           good_words++;
           if (first_good_ps == 0.0) first_good_ps = $realtime;
         end else begin
           bad_words++;
         end
-        last_count = word_count;
-        have_last  = 1'b1;
       end
     end
   end
@@ -351,6 +453,14 @@ module train_tb;
     real         verified_ps;
     write_register(Control, 32'h1);
     train_ps    = $realtime;
+
+    // a second train command while the first runs, and settings written under it, are ignored
+    if (train_again > 0) begin
+      repeat (train_again - 2) @(negedge ctl_clk);
+      write_register(Control, 32'h1);
+      write_register(8'h2c, {16'd0, 8'd12, 8'd20});
+    end
+
     verified_ps = 0.0;
     no_clock_ps = 0.0;
     value       = '0;
@@ -364,12 +474,15 @@ module train_tb;
     train_us = (verified_ps - train_ps) / 1.0e6;
     $display("status = %08h", value);
     $display("search_wait_words = %0d", u_rx.settings.search_wait);
+    if (train_again > 0 && u_rx.settings.search_wait != 8'd16) fail("settings written during training were taken");
     if (!trained) begin
       if (value[6]) $display("cold_training_us: no value, training failed");
       else $display("cold_training_us: no value, training did not end within the bench's limit");
     end
     if (!irq) fail("no interrupt after training");
-    write_register(Interrupt, 32'h3);
+    read_register(Interrupt, value);
+    if (value[2] != held_cold) fail($sformatf("interrupt %0h after training", value));
+    write_register(Interrupt, 32'h7);
   endtask
 
   task automatic report_codes(input bit trained);
@@ -387,26 +500,28 @@ module train_tb;
       read_register(8'h40 + 8'(4 * k), codes);
       read_register(8'h80 + 8'(4 * k), state);
       read_register(8'hc0 + 8'(4 * k), levels);
-      $display("bit %2d steer %0d vref %3d %3d deskew %2d %2d strobe %0d slip %2d delay %0d flags %05b errors %0d separations %0d %0d %0d",
+      $display("bit %2d steer %0d vref %3d %3d deskew %2d %2d strobe %0d slip %2d delay %0d flags %06b errors %0d separations %0d %0d %0d",
                k, state[1:0], codes[6:0], codes[14:8], codes[21:16], codes[29:24], state[2],
-               state[7:4], state[3], state[12:8], state[31:16], levels[7:0], levels[15:8],
+               state[7:4], state[3], state[13:8], state[31:16], levels[7:0], levels[15:8],
                levels[23:16]);
-      flagged |= state[12:8] != '0;
+      flagged |= state[13:8] != '0;
       if (codes_file != 0) begin
         $fdisplay(codes_file, "%0d %0d %0d %0d %0d %0d %0d %0d", k, state[1:0], codes[6:0],
-                  codes[14:8], codes[21:16], codes[29:24], state[2], state[12:8]);
+                  codes[14:8], codes[21:16], codes[29:24], state[2], state[13:8]);
       end
       if (expected_steer >= 0 && state[1:0] != 2'(expected_steer)) begin
         fail($sformatf("bit %0d steer %0d, expected %0d", k, state[1:0], expected_steer));
       end
-      if (flags_at_least ? (state[12:8] & expected_flags) != expected_flags
-                         : state[12:8] != expected_flags) begin
-        fail($sformatf("bit %0d flags %05b, expected %s %05b", k, state[12:8],
+      if (held_cold && k == held_bit) begin
+        if (state[13:8] != 6'b100000) fail($sformatf("bit %0d flags %06b after missing the wake", k, state[13:8]));
+      end else if (flags_at_least ? (state[13:8] & expected_flags) != expected_flags
+                                  : state[13:8] != expected_flags) begin
+        fail($sformatf("bit %0d flags %06b, expected %s %06b", k, state[13:8],
                        flags_at_least ? "at least" : "exactly", expected_flags));
       end
-      if (any_flag && state[12:8] == '0) fail($sformatf("bit %0d not flagged", k));
+      if (any_flag && state[13:8] == '0) fail($sformatf("bit %0d not flagged", k));
       if (codes[31:30] != '0 || codes[23:22] != '0 || codes[15] || codes[7] ||
-          state[15:13] != '0 || levels[31:24] != '0) begin
+          state[15:14] != '0 || levels[31:24] != '0) begin
         fail($sformatf("bit %0d reserved register bits set", k));
       end
 `ifdef STANDIN
@@ -441,12 +556,17 @@ module train_tb;
     real         wake_ps;
     int          wake_words;
 
+    // time-outs all shorter than the idle stay that follows
+    if (long_idle) begin
+      for (int stage = 0; stage < 7; stage++) write_register(TimeoutWake + 8'(4 * stage), ShortTimeout);
+    end
+
     // idle, optionally with the marker's value sent as data just after the command
     write_register(Control, 32'h2);
     marker_data = $test$plusargs("marker_data");
     repeat (40) @(posedge ctl_clk);
     marker_data = 1'b0;
-    repeat (20) @(posedge ctl_clk);
+    repeat (long_idle ? 2 * ShortTimeout : 20) @(posedge ctl_clk);
     read_register(Status, value);
     if (value != {16'(u_rx.in_service), 16'h00aa}) fail($sformatf("idle status %08h", value));
     if (data_valid) fail("data valid in idle");
@@ -459,21 +579,32 @@ module train_tb;
     wake              = 1'b1;
     wake_ps           = $realtime;
     sideband_watch_ps = wake_ps;
+    if (held_warm) fork hold_bit(); join_none
     @(negedge tx_clk);
     wake = 1'b0;
-    repeat (200) @(posedge rx_clk);
+    repeat (2 * HeldWords) @(posedge rx_clk);
     if (first_good_ps == 0.0) begin
       fail("no error-free word after the warm wake");
     end else begin
       wake_words = int'($ceil((first_good_ps - wake_ps) / word_ps));
       $display("warm_wake_words = %0d", wake_words);
-      if (wake_words > WakeWordsMost) fail($sformatf("warm wake took %0d words", wake_words));
+      if (wake_words > wake_most) fail($sformatf("warm wake took %0d words", wake_words));
       if (sideband_moved_ps > 0.0 && sideband_moved_ps <= first_good_ps) begin
         fail("a sideband update reached the transmitter within the warm wake");
       end
     end
     if (bad_words > 0 || good_words < 50) begin
       fail($sformatf("after the warm wake %0d good and %0d bad words", good_words, bad_words));
+    end
+
+    // a bit that missed the wake is flagged, out of service, and raised the interrupt
+    if (held_warm) begin
+      read_register(8'h80 + 8'(4 * held_bit), value);
+      if (value[13:8] != 6'b100000) fail($sformatf("bit %0d flags %06b after missing the wake", held_bit, value[13:8]));
+      if (u_rx.in_service[held_bit]) fail($sformatf("bit %0d still in service after missing the wake", held_bit));
+      read_register(Interrupt, value);
+      if (value != 32'h4) fail($sformatf("interrupt %0h after a missed wake", value));
+      write_register(Interrupt, 32'h7);
     end
     read_register(Status, value);
     if (value != {16'(u_rx.in_service), 16'h00a8}) fail($sformatf("status after the warm wake %08h", value));
@@ -533,7 +664,18 @@ module train_tb;
     train_only     = $test$plusargs("train_only");
     any_flag       = $test$plusargs("any_flag");
     flags_at_least = $test$plusargs("flags_at_least") || any_flag;
+    first_word_marker   = $test$plusargs("first_word_marker");
+    held_warm           = $test$plusargs("held_warm");
+    held_cold           = $test$plusargs("held_cold");
+    long_idle           = $test$plusargs("long_idle");
+    override_after_fail = $test$plusargs("override_after_fail");
+    held                = '0;
     limit_ps       = expect_fail ? 10.0e6 : 40.0e6;
+    if (!$value$plusargs("train_again=%d", train_again)) train_again = 0;
+    if (!$value$plusargs("timeout_stage=%d", timeout_stage)) timeout_stage = -1;
+    if (!$value$plusargs("timeout_cycles=%d", timeout_cycles)) timeout_cycles = 0;
+    if (!$value$plusargs("held_bit=%d", held_bit)) held_bit = 5;
+    if (!$value$plusargs("wake_most=%d", wake_most)) wake_most = WakeWordsMost;
     if (!$value$plusargs("expected_steer=%d", expected_steer)) expected_steer = -1;
     if (!$value$plusargs("expected_flags=%d", expected_flags)) expected_flags = '0;
     if (!$value$plusargs("out=%s", out_dir)) out_dir = "";
@@ -563,6 +705,15 @@ module train_tb;
     write_register(TimeoutWake, 32'(WakeTimeout));
     read_register(TimeoutWake, value);
     if (value != 32'(WakeTimeout)) fail("time-out register readback");
+    if (timeout_stage >= 0) write_register(TimeoutWake + 8'(4 * timeout_stage), 32'(timeout_cycles));
+
+    // the bit held from the cold entry into ACTIVE
+    if (held_cold) fork
+      begin
+        wait (u_rx.u_sequencer.state_q == SeqEnter);
+        hold_bit();
+      end
+    join_none
 
     train(trained, ended);
     if (!ended) fail("training did not end");
@@ -577,6 +728,7 @@ module train_tb;
       read_register(TimeoutWake, value);
       if (value != 32'(WakeTimeout)) fail("registers not readable after the failure");
       report_codes(trained);
+      if (override_after_fail) override();
     end else if (!trained) begin
       if (!may_fail) fail("training did not succeed");
       report_codes(trained);
