@@ -186,6 +186,32 @@ def run_case(case, folder, stale):
     return passed, why, cpu
 
 
+# reset_tb's checks: both resets held, then after tx_logic's release, then after rx_logic's
+RESET_CHECKS = ("reset_unknowns_held", "reset_unknowns_tx_released", "reset_unknowns_rx_released")
+# cycles of each clock the released logic runs on, counted by reset_tb after each release
+RESET_CYCLES = ("tx_release_tx_clk_cycles", "rx_release_rx_clk_cycles", "rx_release_ctl_clk_cycles")
+RELEASE_CYCLES_LEAST = 1000
+
+
+def read_reset(text):
+    """reset_unknowns of reset_tb's output: the sum of its held and released checks.
+
+    Every figure must be given once and whole, each release must have run at least
+    RELEASE_CYCLES_LEAST cycles of each clock, and reset_unknowns must be the checks' sum;
+    otherwise OutputError."""
+    if read_figure(text, "output_bits") == 0:
+        raise OutputError("no output bits checked")
+    for name in RESET_CYCLES:
+        cycles = read_figure(text, name)
+        if cycles < RELEASE_CYCLES_LEAST:
+            raise OutputError(f"{name} = {cycles}, fewer than {RELEASE_CYCLES_LEAST}")
+    checks = [read_figure(text, name) for name in RESET_CHECKS]
+    total = read_figure(text, "reset_unknowns")
+    if total != sum(checks):
+        raise OutputError(f"reset_unknowns = {total} but the checks sum to {sum(checks)}")
+    return total
+
+
 def reset_test(folder):
     binary = folder / "reset_tb.vvp"
     status, cpu = run(["iverilog", "-g2012", "-o", str(binary), *RTL, "tb/reset_tb.sv"], folder / "reset_build.log", ROOT)
@@ -194,10 +220,7 @@ def reset_test(folder):
     status, more = run(["vvp", "-n", str(binary)], folder / "reset.log", folder)
     if status != 0:
         raise OutputError(f"vvp exited {status}, see reset.log")
-    text = (folder / "reset.log").read_text()
-    if read_figure(text, "output_bits") == 0:
-        raise OutputError("no output bits checked")
-    return read_figure(text, "reset_unknowns"), cpu + more
+    return read_reset((folder / "reset.log").read_text()), cpu + more
 
 
 def synthesis(folder):

@@ -82,21 +82,90 @@ module reset_tb;
   assign rx_outputs = {settle, clk_settle, data_valid, irq, vref_even, vref_odd, deskew_even, deskew_odd,
                        strobe_sel, sideband, rx_data, reg_rdata};
 
-  int unknowns;
+  // posedges of each clock since time 0, so each release's cycles are measured, not assumed
+  longint tx_edges, rx_edges, ctl_edges;
+
+  initial begin
+    tx_edges  = 0;
+    rx_edges  = 0;
+    ctl_edges = 0;
+  end
+
+  always @(posedge tx_clk)  tx_edges++;
+  always @(posedge rx_clk)  rx_edges++;
+  always @(posedge ctl_clk) ctl_edges++;
+
+  localparam int ReleaseCycles = 1000;
+
+  // unknown (x or z) bits of every output of both tops; names each port that holds any
+  function automatic int count_unknowns(string check);
+    int total, port;
+    total = 0;
+    port = 0;
+    for (int i = 0; i < $bits(tx_outputs); i++) begin
+      if (tx_outputs[i] !== 1'b0 && tx_outputs[i] !== 1'b1) port++;
+    end
+    if (port != 0) $display("%s: %0d unknown bits in tx_logic's outputs", check, port);
+    total += port;
+    port = 0;
+    for (int i = 0; i < $bits(rx_outputs); i++) begin
+      if (rx_outputs[i] !== 1'b0 && rx_outputs[i] !== 1'b1) port++;
+    end
+    if (port != 0) $display("%s: %0d unknown bits in rx_logic's outputs", check, port);
+    total += port;
+    if (total != 0) begin
+      $display("%s: word_ready %b fwd_en %b settle %b clk_settle %b data_valid %b irq %b", check,
+               word_ready, fwd_en, settle, clk_settle, data_valid, irq);
+      $display("%s: tx_bits %h tx_en %h", check, tx_bits, tx_en);
+      $display("%s: vref_even %h vref_odd %h", check, vref_even, vref_odd);
+      $display("%s: deskew_even %h deskew_odd %h strobe_sel %h", check, deskew_even, deskew_odd, strobe_sel);
+      $display("%s: sideband %h reg_rdata %h", check, sideband, reg_rdata);
+      $display("%s: rx_data %h", check, rx_data);
+    end
+    return total;
+  endfunction
+
+  int     held, tx_released, rx_released;
+  longint tx_from, rx_from, ctl_from;
 
   initial begin
     rst_n     = 1'b0;
     ctl_rst_n = 1'b0;
+
+    // held: both resets asserted for 100 ns with every clock running
     #100000;
-    unknowns = 0;
-    for (int i = 0; i < $bits(tx_outputs); i++) begin
-      if (tx_outputs[i] !== 1'b0 && tx_outputs[i] !== 1'b1) unknowns++;
-    end
-    for (int i = 0; i < $bits(rx_outputs); i++) begin
-      if (rx_outputs[i] !== 1'b0 && rx_outputs[i] !== 1'b1) unknowns++;
-    end
+    held = count_unknowns("held");
+
+    // release tx_logic's reset on a falling edge of tx_clk, clear of its rising edges, then
+    // run 1,000 cycles of tx_clk with the inputs still at 0; rx_logic stays in reset
+    @(negedge tx_clk);
+    tx_from = tx_edges;
+    rst_n   = 1'b1;
+    repeat (ReleaseCycles) @(posedge tx_clk);
+    #10;  // past the last edge's updates
+    tx_released = count_unknowns("tx released");
+    $display("tx_release_tx_clk_cycles = %0d", tx_edges - tx_from);
+
+    // release rx_logic's ctl_clk-side reset on a falling edge of ctl_clk; rx_logic's own
+    // synchronisers release its rx_clk domain; run 1,000 cycles of both rx_clk and ctl_clk
+    @(negedge ctl_clk);
+    rx_from   = rx_edges;
+    ctl_from  = ctl_edges;
+    ctl_rst_n = 1'b1;
+    fork
+      repeat (ReleaseCycles) @(posedge rx_clk);
+      repeat (ReleaseCycles) @(posedge ctl_clk);
+    join
+    #10;
+    rx_released = count_unknowns("rx released");
+    $display("rx_release_rx_clk_cycles = %0d", rx_edges - rx_from);
+    $display("rx_release_ctl_clk_cycles = %0d", ctl_edges - ctl_from);
+
     $display("output_bits = %0d", $bits(tx_outputs) + $bits(rx_outputs));
-    $display("reset_unknowns = %0d", unknowns);
+    $display("reset_unknowns_held = %0d", held);
+    $display("reset_unknowns_tx_released = %0d", tx_released);
+    $display("reset_unknowns_rx_released = %0d", rx_released);
+    $display("reset_unknowns = %0d", held + tx_released + rx_released);
     $finish;
   end
 

@@ -115,6 +115,53 @@ def test_tool_figures():
             logic.read_figure(text, "reset_unknowns")
 
 
+RESET = """tx_release_tx_clk_cycles = 1000
+rx_release_rx_clk_cycles = 7983
+rx_release_ctl_clk_cycles = 1000
+output_bits = 1031
+reset_unknowns_held = 0
+reset_unknowns_tx_released = 0
+reset_unknowns_rx_released = 0
+reset_unknowns = 0
+tb/reset_tb.sv:169: $finish called at 5722510 (1ps)
+"""
+
+
+def test_reset_log_reads():
+    assert logic.read_reset(RESET) == 0
+
+
+def test_reset_unknowns_after_release_count():
+    text = RESET.replace("reset_unknowns_rx_released = 0", "rx released: 3 unknown bits in rx_logic's outputs\n"
+                         "reset_unknowns_rx_released = 3").replace("reset_unknowns = 0", "reset_unknowns = 3")
+    assert logic.read_reset(text) == 3
+    text = RESET.replace("reset_unknowns_tx_released = 0", "reset_unknowns_tx_released = 2")
+    assert logic.read_reset(text.replace("reset_unknowns = 0", "reset_unknowns = 2")) == 2
+
+
+@pytest.mark.parametrize("name", logic.RESET_CHECKS + logic.RESET_CYCLES + ("output_bits", "reset_unknowns"))
+def test_reset_figure_missing_repeated_or_garbled_fails(name):
+    line = next(line for line in RESET.splitlines() if line.startswith(name + " "))
+    for text in (RESET.replace(line + "\n", ""), RESET + line + "\n", RESET.replace(line, name + " = x")):
+        with pytest.raises(logic.OutputError):
+            logic.read_reset(text)
+
+
+def test_reset_sum_must_match():
+    with pytest.raises(logic.OutputError, match="sum"):
+        logic.read_reset(RESET.replace("reset_unknowns_rx_released = 0", "reset_unknowns_rx_released = 4"))
+    with pytest.raises(logic.OutputError, match="sum"):
+        logic.read_reset(RESET.replace("reset_unknowns = 0", "reset_unknowns = 1"))
+
+
+@pytest.mark.parametrize("name", logic.RESET_CYCLES)
+def test_short_release_fails(name):
+    line = next(line for line in RESET.splitlines() if line.startswith(name + " "))
+    assert logic.read_reset(RESET.replace(line, f"{name} = 1000")) == 0
+    with pytest.raises(logic.OutputError, match="fewer than 1000"):
+        logic.read_reset(RESET.replace(line, f"{name} = 999"))
+
+
 def test_stale_binary(tmp_path):
     source, binary = tmp_path / "a.sv", tmp_path / "train"
     source.write_text("module a; endmodule\n")
