@@ -81,6 +81,15 @@ module tx_logic import domcap_pkg::*; #(
   assign apply = apply_pending_q && !phase_q;
   assign wake  = wake_pending_q && !phase_q;
 
+`ifndef SYNTHESIS
+`ifndef __ICARUS__
+  // Icarus and Yosys read none of these
+  sideband_fields_held: assert property (@(posedge clk_i) disable iff (!rst_n)
+    update_sync != update_seen_q |-> $stable(sideband_i.pattern) && $stable(sideband_i.steer))
+    else $error("sideband fields moved as their update toggle arrived");
+`endif
+`endif
+
   for (genvar k = 0; k < BITS; k++) begin : gen_lane
     tx_lane #(
       .BitIndex(k)
