@@ -60,20 +60,22 @@ def cases():
     listed.append(Case("no_coupling", "tt_gap100um_offset8.75um.txt", ("+expect_fail", "+any_flag"), "failed"))
 
     # command sequences: repeated and ignored commands, time-outs and stops, marker-valued data,
-    # a bit that misses the wake and a long stay in IDLE
-    listed += [Case(f"train_again{delay}", BINDING, ("+expected_steer=1", f"+train_again={delay}"))
-               for delay in (2, 5, 10)]
+    # a bit that misses the wake and a long stay in IDLE; the trained ones take divider phases
+    # of their own too
+    sequences = [Case(f"train_again{delay}", BINDING, ("+expected_steer=1", f"+train_again={delay}"))
+                 for delay in (2, 5, 10)]
     listed.append(Case("steer_timeout", BINDING, ("+expect_fail", "+timeout_stage=1", "+timeout_cycles=400",
                                                   "+expected_flags=1"), "failed"))
     listed.append(Case("deskew_timeout_override", BINDING,
                        ("+expect_fail", "+timeout_stage=3", "+timeout_cycles=60", "+expected_flags=4",
                         "+override_after_fail"), "failed"))
-    listed.append(Case("first_word_marker", BINDING, ("+expected_steer=1", "+first_word_marker")))
-    listed.append(Case("warm_wake_miss", BINDING,
-                       ("+expected_steer=1", "+held_warm", f"+wake_most={MISSED_WAKE_WORDS_MOST}"),
-                       wake_most=MISSED_WAKE_WORDS_MOST))
-    listed.append(Case("cold_entry_miss", BINDING, ("+expected_steer=1", "+held_cold")))
-    listed.append(Case("long_idle", BINDING, ("+expected_steer=1", "+long_idle")))
+    sequences.append(Case("first_word_marker", BINDING, ("+expected_steer=1", "+first_word_marker")))
+    sequences.append(Case("warm_wake_miss", BINDING,
+                          ("+expected_steer=1", "+held_warm", f"+wake_most={MISSED_WAKE_WORDS_MOST}"),
+                          wake_most=MISSED_WAKE_WORDS_MOST))
+    sequences.append(Case("cold_entry_miss", BINDING, ("+expected_steer=1", "+held_cold")))
+    sequences.append(Case("long_idle", BINDING, ("+expected_steer=1", "+long_idle")))
+    listed += [dataclasses.replace(case, phases=phase) for case, phase in zip(sequences, phases[1::2])]
     return listed
 
 

@@ -101,6 +101,23 @@ def test_warm_wake_limit_is_32_words():
     assert logic.judge(TRAINED_CASE, TRAINED.replace("warm_wake_words = 10\n", ""), 0) == (False, "no warm wake")
 
 
+def test_a_case_with_a_missed_wake_allows_its_own_wake_limit():
+    missed = logic.Case("warm_wake_miss", "params.txt", wake_most=48)
+    text = TRAINED.replace("warm_wake_words = 10", "warm_wake_words = 40")
+    assert logic.judge(missed, text, 0)[0]
+    assert not logic.judge(TRAINED_CASE, text, 0)[0]
+    passed, why = logic.judge(missed, TRAINED.replace("warm_wake_words = 10", "warm_wake_words = 49"), 0)
+    assert not passed and "over 48" in why
+
+
+def test_sequence_cases_are_listed_once():
+    names = [case.name for case in logic.cases()]
+    assert len(names) == len(set(names))
+    for name in ("train_again2", "train_again5", "train_again10", "steer_timeout", "deskew_timeout_override",
+                 "first_word_marker", "warm_wake_miss", "cold_entry_miss", "long_idle"):
+        assert name in names
+
+
 def test_trained_and_failed_at_once_fails():
     assert not logic.judge(ENDED_CASE, TRAINED + "cold_training_us: no value, training failed\n", 0)[0]
     neither = TRAINED.replace("cold_training_us = 6.094\n", "")
@@ -182,7 +199,11 @@ def test_cases_cover_the_review():
     assert {"odd_skew-20ps", "odd_skew-5ps", "odd_skew+5ps", "odd_skew+20ps", "no_clock", "offset20um",
             "offset30um", "offset45um", "no_coupling", "jitter_ss_cold", "jitter_ff_hot", "marker_data"} <= set(names)
     phases = [case.phases for case in cases if case.outcome == "trained"]
-    assert sorted(phases) == [(tx, rx) for tx in range(4) for rx in range(4)]
+    assert sorted(set(phases)) == [(tx, rx) for tx in range(4) for rx in range(4)]
+    assert sorted(phases[:16]) == [(tx, rx) for tx in range(4) for rx in range(4)]
+    for case in cases:
+        if case.name.startswith("align_"):
+            assert case.name == f"align_tx{case.phases[0]}_rx{case.phases[1]}"
     assert all(case.outcome in ("trained", "failed", "ended") for case in cases)
     for case in cases:
         assert (logic.CASES / case.params).is_file(), case.params
