@@ -454,3 +454,305 @@ below; L15 above is the transmit clock's.
      - Open: the transmit deck of benches/crossed.py sends 0 errors in 64 bits at the five corners at both
        scales.
      - signoff/pending (tx_mux4_hold).
+
+Review of the logic, model, corners and plate geometry
+------------------------------------------------------
+
+The lane was read as a designer would (every netlist, the RTL and the model), and its ss_hot lane was rerun
+with 26 more probes at both wire scales. The logic was driven through command sequences in its own bench,
+tx_logic was taken through the stock flow, and the lane and model were run at geometries and neighbour
+patterns that CI does not run. The logic bench cases of G1 to G4 were first run on the RTL as it stood before
+the repair, and each failed there as its row describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The slicer takes 48.8 ps to resolve 20 mV at tt, 68.3 ps at ss_hot and 75.4 ps at ss_hot with doubled
+       loads. Its preamplifier gives the latch only 1.2 to 2 times the input, because each fall node carries a
+       14-fin fold drain, a 5-fin reset, a 6-fin injector gate and a 0.5 fF kick against 4 fins of input.
+     - major
+     - A faster front end. Three trials reached 54.7 to 64.8 ps at ss_hot for 20 mV and none met 40 ps, and a
+       NAND SR latch gave the gain back. If 40 ps stays out of reach, the decision memory that a slow decision
+       leaves is measured with doubled loads and carried in the threshold budget, so that it cannot bias the
+       level search further.
+     - ``lane.slicer_resolve_low`` and ``lane.slicer_resolve_high`` at single wire loads, both missed and
+       pending (signoff/pending, slicer_resolve_low and slicer_resolve_high), and ``slicer.threshold_error``.
+       The rows at both wire scales come with the margins with doubled wire loads (signoff/pending, wire2),
+       where the slicer bench stops today (W3).
+   * - C2
+     - With doubled loads a 2 mV decision sets q 80 to 90 ps after the clock, later than the deser4's first
+       latch closes (about 77 ps). This is the decision memory that stops the slicer bench and the ss_cold
+       training (W3).
+     - blocking at wire_scale 2
+     - The first latch closes after the slowest decision and still before the next one.
+     - Not built yet. The framing rows and a set-up row against a 2 mV decision at both wire scales come with
+       the margins with doubled wire loads (signoff/pending, wire2). ``framing.deser4_setup_margin`` times the
+       latch only against slicers driven 100 mV from their threshold.
+   * - C3
+     - At ss with doubled loads the receive spine's clk_buf drives about 155 fF from 80:64 fins behind a 10:8
+       stage, a fan-out of 8. The far-end edges are a 0.05 to 0.44 V triangle, rx_clkb's high phase is 49.2
+       instead of 78.1 ps and the odd deskew line loses 66 of 81 pulses. The transmit spine has the same
+       triangle, hidden by tx_mux2's local buffers.
+     - blocking at wire_scale 2
+     - Both spines at a fan-out of 5 a stage (in a trial, 40:32 into 200:160 restored full swing and 30 ps
+       edges for 58 % more vdd_crx energy a cycle). The duty is mended at clk_rx, whose output is already 5 ps
+       short.
+     - Not built yet. The lane bench at ss with doubled loads and a duty and edge figure at the far end of
+       each spine come with the margins with doubled wire loads (signoff/pending, wire2). Today
+       ``lane.prbs_corners`` at wire_scale 2 stops at ss_hot (W4).
+   * - C4
+     - The deskew lines take 0.071 of the receive side's 0.108 pJ/bit, three quarters of it for insertion
+       delay (346 to 535 ps at ss_hot with doubled loads). The delay moves about 1 % for each 1 % of supply,
+       so 10 mV on vdd_crx moves the sampling instant by 5 to 8 ps against the 10 ps centring row, and the
+       line multiplies input duty error by up to 1.66.
+     - major
+     - Shorter and lighter stages behind sharper input edges, with an insertion delay under 250 ps (bounded at
+       code 0 instead, see A2).
+     - Not built yet. The deskew rows at both wire scales, the energy and a supply-step figure on the deskew
+       bench come with the margins with doubled wire loads (signoff/pending, deskew_duty and wire2). Today the
+       three deskew rows run at both scales (doc/wire2.rst), and ``lane.energy`` with single loads.
+   * - C5
+     - tx_mux4's X2b closes one loaded inverter delay after c1b opens X2a, which leaves 3.1 ps of hold at
+       ff_cold that no row holds (W5).
+     - major
+     - Stronger c1 and c1b inverters, and a delay between the master and the slave of each pair.
+     - Not built yet. A hold-margin row on the transmit path at ff_cold comes with the margins with doubled
+       wire loads (signoff/pending, tx_mux4_hold).
+   * - C6
+     - ``slicer.threshold_error`` passes by 0.27 mV on the worst of 20 seeds (11.73 mV at ss_hot) and has no
+       value with doubled loads.
+     - major
+     - An eighth ref_dac bit (a step of about 2.1 mV) with the search and registers to match, or a smaller
+       common-mode dependence of the offset. With seven bits the threshold budget comes to 10.6 to 11.2 mV,
+       above the 10.5 mV that a 1.5 mV margin allows, so the eighth bit is needed.
+     - Not built yet. The row over 20 seeds in CI and over 50 seeds at the worst corner outside CI, at both
+       wire scales, comes with the 8-bit reference. Today ``slicer.threshold_error`` runs 20 seeds with single
+       loads and stops at ss_cold and ss_hot with doubled loads (W3).
+   * - C7
+     - At ss_hot the receive clocks' duty at the far end is 51.5 and 49.0 % (51.0 and 49.4 % already at
+       clk_rx). With a -12 um data offset at ss_hot the path deck gives rx_clk and rx_clkb high phases of 87.4
+       and 69.5 ps.
+     - major
+     - Duty within 50 +- 1.5 % at every corner and offset, with a duty figure on the path deck.
+     - Not built yet. The path deck's duty figure at every corner comes with the margins with doubled wire
+       loads (signoff/pending, deskew_duty), and the duty over offsets with the offset sweep (P2).
+   * - G1
+     - A train written while WAKE runs (2, 5 or 10 ctl_clk cycles after the first) completes the repeated
+       request at once, so the sequencer reaches STEER within 30 ns and settle stays high into ACTIVE. A stop
+       after a time-out also completes early.
+     - major
+     - Each request carries a 3-bit gray tag, which crosses between ctl_clk and the forwarded clock through
+       synchronisers, and completes only when the engine returns that tag. Settle is registered from the
+       engine's state, and a train written while busy is ignored.
+     - Logic bench cases train_again2, train_again5 and train_again10 (a second train 2, 5 and 10 ctl_clk
+       cycles after the first, and in train_again5 a search register write that must not be taken) and
+       steer_timeout (a STEER time-out of 400 ctl_clk cycles). tb/train_tb.sv fails a case when settle or
+       clk_settle is high outside WAKE and the stop after it, or when a request completes before the engine
+       has answered it (``logic.logic_bench``).
+   * - G2
+     - When the first user word scrambles to the marker (0x8BC5 on bit 0), the descrambler starts a word late
+       and wrong data arrives with data_valid high and status ACTIVE.
+     - major
+     - Each lane counts exactly the wake's two marker words and descrambles the next word whatever its value.
+       The first data word after every wake also came out with data_valid low, so a lane now counts as running
+       from the word before it.
+     - Logic bench case first_word_marker, whose first user word after the markers scrambles to the marker,
+       and every first word must arrive. Every case checks that each bit's first word after a wake is the
+       first one sent (``logic.logic_bench``).
+   * - G3
+     - When one bit misses a warm wake the group stays in IDLE with no flag (for 6.1 us in the run), and a
+       later data word equal to the marker wakes that bit at the wrong scrambler phase, so it delivers garbage
+       with data_valid high. A miss at the cold entry fails the group with no bit flagged.
+     - major
+     - Once the first bit sees the wake's marker pair the others have eight words, and a bit in service that
+       has not seen it by then is flagged wake_fail (bit 13 of the bit state register), taken out of service
+       and reported by interrupt bit 2. A lone marker no longer arms the detector.
+     - Logic bench cases warm_wake_miss (bit 5's input held for 100 words from a warm wake, the other bits
+       waking within 48 words, bit 5 ending flagged and out of service) and cold_entry_miss (the same from the
+       cold entry into ACTIVE, where training must end with bit 5 flagged).
+   * - G4
+     - After a DESKEW time-out the sweep's stale code overwrites codes written with override (21 and 17 read
+       back as 31 and 31), so a failed training cannot be recovered by hand.
+     - major
+     - A stop clears the deskew sweep, and so does a code load.
+     - Logic bench case deskew_timeout_override: a DESKEW time-out of 60 ctl_clk cycles, after which codes
+       written with override must read back and reach the outputs.
+   * - G5
+     - Synthesis merges the per-lane copies of reset and command, so one inverter drives 10,915 reset pins and
+       the word-step flip-flop 2,500 loads. After CTS the worst path in tx_logic crosses four buffers (336 ps)
+       and leaves +3.9 ps, and rx_logic has twelve times the load.
+     - major for the flow
+     - One copy a lane is kept through synthesis.
+     - Not built yet. The flow rows and a fan-out figure from synthesis come with the lean receive lane and
+       the stock-flow run of the logic (signoff/pending, flow).
+   * - G6
+     - No RTL file held an assertion, and the Icarus reset test held both resets for the whole run, so it saw
+       neither the release nor a wrong reset value.
+     - major
+     - SystemVerilog assertions beside the logic, each group shown to fire on a planted fault, and a reset
+       test that releases the resets and checks the outputs again.
+     - The assertions (settings_held, stage_held, settle_in_wake, clock_settle_within_settle and
+       sideband_spacing in rx_engine, stage_left_by_event in rx_sequencer, flagged_out_of_service and
+       running_in_service in rx_lane) run in every logic bench case under Verilator's --assert, and one that
+       fires fails its case. tb/reset_tb.sv releases the transmit reset and then the control reset and counts
+       unknown outputs during reset and after 1,000 cycles of each clock (``logic.logic_reset`` sums the
+       three). A planted fault for each assertion group is not in the tree yet.
+   * - G7
+     - Settings, per-bit reads and sideband fields cross between ctl_clk and the 1.6 GHz clocks with neither
+       synchronisers nor constraints. They are safe only while the engine is idle, which G1 breaks.
+     - minor
+     - Each crossing is held stable by its protocol, checked by an assertion, and given set_max_delay
+       -datapath_only in the SDC.
+     - The assertions request_tag_step, done_tag_step, stage_held_with_request, results_stable_at_completion,
+       lane_results_held, load_held and, at tx_logic, sideband_fields_held, in every logic bench case
+       (``logic.logic_bench``). The SDC comes with the flow, which is not built yet (signoff/pending, flow).
+   * - G8
+     - rx_logic maps to 60,619 cells and 11,297 flip-flops (706 a lane), and the stock flow took 24 minutes on
+       one thread for tx_logic's 5,223 cells, so a flat rx_logic would not finish within CI's 120 minutes. Run
+       hierarchically, rx_lane routed clean in 24 CPU minutes but missed 625 ps by about 194 ps on
+       level_search's nine-bit ripple sum, every lane was bound to lane 0's parameters without a warning, and
+       about 500 ps of the lanes' clock insertion landed on every lane port (-775 ps). The flow's repair step
+       grew the top to 18,771 instances, its detailed routing took 147 CPU minutes in 17.9 GB and the flow
+       about 214 CPU minutes in all.
+     - blocking for the flow
+     - A lean lane under 400 flip-flops with a pipelined sum, per-lane differences on ports, lane port budgets
+       that include the clock insertion, a compact floorplan, and the flow's netlist checked equal to the RTL.
+       The flow is budgeted at about 60 CPU minutes.
+     - Not built yet. ``flow.flow_setup``, ``flow.flow_hold``, ``flow.flow_route`` and the flow bench's CPU
+       and wall minutes in CI come with the lean receive lane and the stock-flow run of the logic
+       (signoff/pending, flow).
+   * - M1
+     - The model reads dac_settle_ps and never uses it (a value of 1e9 ps passes the model's own checks), and
+       its ref_dac is one pole fitted to one MSB step.
+     - major
+     - The model's ref_dac settles as characterised, so that a search wait shorter than the settling moves the
+       trained codes.
+     - Not built yet. It comes with the model repairs and the link budget (signoff/pending, link_budget), with
+       a case of model/model_check_tb.sv on a slow ref_dac beside the fault
+       tests/faults/ref_dac_msb_inverted.patch, which already must fail ``model.cold_training`` (R12).
+   * - M2
+     - The model slicer decides at a fixed clock-to-q with no memory, while the transistor slicer takes up to
+       68 ps for 20 mV, and the sampling lag (0.5 ps), the aperture's 10-90 scaling and the guard voltage are
+       typed in. On the transistors at ss_hot both slicers sample about 7 ps late (centring error 8.9 ps
+       against 10).
+     - major
+     - The sampling instant, the decision time against overdrive and the decision memory are measured on the
+       transistor slicer at the run's corner.
+     - Not built yet. It comes with the model repairs (signoff/pending, link_budget), which hold
+       ``lane.centring_error`` under the timing budget's 5 ps rather than the row's present 10 ps.
+   * - M3
+     - The model's deskew gives the falling edge the rising edge's delay and changes code cleanly, so training
+       cannot see a duty-dependent delay or a pulse lost on a code change.
+     - minor
+     - Both edges are taken from the characterisation.
+     - Not built yet. It comes with the model repairs (signoff/pending, link_budget), checked on the odd
+       slicer's margins, which the lane bench prints today without a row.
+   * - M4
+     - The eye width is counted over phases in [0, UI) of the bit frame. At ss_hot the eye opens 4.5 ps before
+       the frame, so 0.8125 UI is printed for 0.867 UI.
+     - minor
+     - The phases are folded on a frame centred on the eye.
+     - Not built yet. It comes with the model repairs (signoff/pending, link_budget), with a unit test on a
+       known eye that straddles the frame edge.
+   * - P1
+     - At a 1.2 um gap every bench stops, because the coupling table holds only 1.0 and 1.5 um, and the one
+       real cause is buried among nine "No such file" errors from decks that never started.
+     - major
+     - The table covers gaps of 0.8 to 2.0 um with interpolation, and a value outside it stops with one clear
+       message.
+     - Not built yet. A bench run at a gap between table points and a unit test of the message come with the
+       gap range.
+   * - P2
+     - At ss_hot and -12 um one model bit ends with align_fail and verify_fail (strobe_sel 1, slip 15), so
+       ``model.cold_training`` has no value there, while the lane bench, which reports bit 0 only, passes. At
+       +12 um, at +-15 um at tt and at 8.75 um every bit trains.
+     - major
+     - Every bit trains at every offset within one segment at every corner, and the benches report the flags
+       of all 16 bits.
+     - Not built yet. It comes with the offset sweep on the model at every corner. Today the logic bench cases
+       binding, offset20um, offset30um and offset45um run at tt only.
+   * - P3
+     - With both neighbours sending the victim's data in anti-phase, the front-end decks read a baseline drift
+       of 7.1 mV at tt and 7.9 mV at ss_cold (5.7 mV in phase at ss_cold) against 5 mV. Those decks switch the
+       neighbours 34 to 45 ps ahead of the victim's edge at the plate, and with the edges aligned the drift
+       reads 4.2 to 4.8 mV. Every bit was still received.
+     - major
+     - The neighbour sources are timed at the plate as in the lane deck, and the drift stays under 5 mV with
+       neighbour data correlated with the victim's.
+     - Not built yet. ``lane.baseline_drift`` with correlated neighbours, in and out of phase, comes with the
+       offset sweep.
+
+Review of the architecture revised after the second lane
+--------------------------------------------------------
+
+The architecture as revised for the findings above (margins with doubled wire loads, the gap range, the
+training rules, the logic implementation and the CPU budget) was read against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The revised margins let a 2 mV decision settle as late as 10 ps before the deser4 latch closes. The
+       slicer evaluates only while its clock is high (75.8 ps at 48.5 % duty at ss) and its SR latch keeps the
+       last decision after reset, so with a latch closing at 100 ps a 2 mV input near the end of a level
+       search read the previous decision.
+     - blocking
+     - A 2 mV input is resolved within 65 ps at ss with doubled loads, and the deser4's first latch closes on
+       the falling clock edge or later.
+     - Not built yet. The slicer_resolve rows with a 2 mV figure at both wire scales, and a framing set-up row
+       against a 2 mV decision, come with the margins with doubled wire loads (signoff/pending,
+       slicer_resolve_low, slicer_resolve_high and wire2). Today ``lane.slicer_resolve_low`` and
+       ``lane.slicer_resolve_high`` measure 20 mV with single loads.
+   * - A2
+     - An insertion delay under 250 ps, 80 ps of range and steps of at most 4 ps cannot all hold at ss, where
+       the line's range is 180 to 214 ps. A bound at code 63 leaves 36 to 70 ps at code 0, which a short line
+       reaches only with RC edges longer than a high phase at 45 % duty, and the supply clause left out clk_rx
+       and the spine on the same vdd_crx.
+     - major
+     - The delay at code 0 is bounded (150 ps at ss), and the supply sensitivity of the whole receive clock
+       path at code 63 is measured and carried in the timing budget.
+     - Not built yet. The deskew rows at both wire scales and a supply-step figure on the path come with the
+       margins with doubled wire loads (signoff/pending, deskew_duty and wire2).
+   * - A3
+     - The flow's share of 15 CPU minutes cannot hold. tx_logic alone took 24 CPU minutes and rx_lane adds
+       about 17 before the top level, so the run comes to about 210 CPU minutes, over 120 minutes of wall time
+       on 2 cores.
+     - major
+     - The flow is budgeted at about 45 CPU minutes, each planted fault is aimed by its own command at one
+       corner of a short bench, the shares are rebalanced to 180, and a run on 2 cores is timed.
+     - Not built yet. The CPU and wall minutes of every bench come with the CPU budget (signoff/pending,
+       cpu_budget). Today each bench prints its own CPU minutes or seconds (L11).
+   * - A4
+     - Beyond one segment the inner-to-end ratio falls only about 0.004 per um, so one search step of error on
+       each separation moves the reading by about 0.03. At 20 um and ss a true 0.741 can read 0.772 and leave
+       the bit unflagged, and the flag blurs out to about 25.7 um.
+     - major
+     - The ratio register resets to about 0.80, which flags every offset beyond one segment with that error.
+       Bits flagged from about 14 um still train and stay in service.
+     - Not built yet. It comes with the offset sweep on the model at every corner. Today logic bench cases
+       offset20um, offset30um and offset45um check the flag at tt with the present reset of 196/256 (R7).
+   * - A5
+     - A time-out on IDLE would fire on any stay in IDLE longer than it, flag every bit and lose the warm
+       wake.
+     - major
+     - IDLE's wait for a wake has no time-out, since no_clock covers a stopped transmitter. The wake time-out
+       of G3 starts when the first bit sees the marker pair.
+     - Logic bench case long_idle: every time-out register at 200 ctl_clk cycles, 400 cycles in IDLE, then a
+       warm wake within 32 words. It passed before the repair too and keeps the wake time-out from becoming an
+       IDLE one. A missed wake is held by warm_wake_miss and cold_entry_miss (G3).
+
+The same reading puts cold training with eight ref_dac bits at about 3,500 words (4.4 us) against 20 us, and
+the energy after the spine and deskew changes at about 0.12 pJ/bit against 0.6.
