@@ -949,3 +949,63 @@ run shared the machine with make wire2. The deskew line grew from 145 to 215 tra
 characterisation and both lines of the lane deck carry, and the lane bench alone took 15.4 CPU minutes a
 corner on a quiet machine against about 11.5 before. No fix has been taken yet, and the item stands in
 signoff/pending (cpu_budget).
+
+Requests answered by an earlier stage
+-------------------------------------
+
+The sequencer and the engine used a one-bit request toggle and a one-bit done toggle, and a stage counted as
+complete when the two were equal. A second train written 2, 5 or 10 ctl_clk cycles after the first toggled
+the request back to the done value, so WAKE completed at once while the engine was still in it, and settle
+stayed high through STEER into ACTIVE (logic bench, train_again2 to train_again10 on the earlier RTL). A
+stop after a time-out completed the same way, before the engine had taken it (steer_timeout). Requests now
+carry a 3-bit gray tag that the engine returns once it has finished that request, or retires it when a
+newer one replaces it, so the done tag also moves one step at a time. A train command is taken only while
+the sequencer is not busy, and settle is registered from the engine's WAKE state rather than set and
+cleared by stage events. A stop now takes every bit out of service.
+
+Marker-valued first word
+------------------------
+
+The receive lane left its marker state on the first word that was not the marker. A first user word that
+scrambles to the marker (0x8bc5 on bit 0) therefore held it one word more, and every word after it was
+descrambled one scrambler step late, with data_valid high and status ACTIVE (first_word_marker). The lane
+now counts exactly the two marker words that the transmitter sends and takes the next word as data, and a
+lone marker returns it to waiting for the pair.
+
+First data word lost at every wake
+----------------------------------
+
+The testbench's check that each received count is one more than the last never ran, because it restarted
+whenever data_valid was low, and data_valid is high one cycle a word. With that mended and a check that the
+first word after a wake is the first one sent, every trained case lost its first word: the lane computed it
+in the same step as it reported running, so data_valid rose a word later. A lane now reports running from
+the word before its first data word. The testbench's count also moved to the falling edge of tx_clk, because
+on the rising edge it raced the transmit flop that takes it.
+
+A bit that misses the wake
+--------------------------
+
+The sequencer left IDLE only when every bit in service was running. With one bit's input held for 100 words
+of a warm wake the group stayed in IDLE with no flag and no data, and a later data word equal to the marker
+could wake that bit at the wrong scrambler phase (warm_wake_miss). At the cold entry into ACTIVE the same
+bit made the entry time out and fail the group with no bit flagged (cold_entry_miss). The engine now waits
+for the first bit to see the marker pair, gives the others eight more words, then flags each bit in service
+that has not seen it wake_fail, takes it out of service and raises interrupt [2]. The other bits wake in
+40 words instead of 9. IDLE itself keeps no time-out (long_idle).
+
+Deskew sweep after a time-out
+-----------------------------
+
+A DESKEW time-out stopped the engine in the middle of its sweep, but the lanes kept following the sweep's
+code, so codes written afterwards with override were overwritten within a word (21 and 17 read back as 31
+and 31, deskew_timeout_override). A stop now ends the sweep, and so does any code load.
+
+Assertions and the tools
+------------------------
+
+Icarus Verilog 13 stops on concurrent assertions ("sorry: concurrent_assertion_item not supported", and a
+syntax error on ``disable iff`` with an implication), and Yosys's read_slang stops on them as an unsupported
+SVA feature. The assertions sit inside ``ifndef SYNTHESIS`` and ``ifndef __ICARUS__``, and synth.sh reads
+the RTL with ``-D SYNTHESIS``, as the stock flow does. Verilator reports SYNCASYNCNET for every ``disable
+iff`` on an asynchronous reset, which the Makefile turns off. Verilator 5.046 does not take ``|-> ##1``, so
+the properties use ``$past`` and ``$stable`` with ``|->``.

@@ -603,7 +603,8 @@ the repair, and each failed there as its row describes.
        running_in_service in rx_lane) run in every logic bench case under Verilator's --assert, and one that
        fires fails its case. tb/reset_tb.sv releases the transmit reset and then the control reset and counts
        unknown outputs during reset and after 1,000 cycles of each clock (``logic.logic_reset`` sums the
-       three). A planted fault for each assertion group is not in the tree yet.
+       three). ``make assertions`` (benches/assertions.py, outside CI) applies one planted patch a group from
+       tests/faults/assertions/ to a copy and checks that its assertion fires.
    * - G7
      - Settings, per-bit reads and sideband fields cross between ctl_clk and the 1.6 GHz clocks with neither
        synchronisers nor constraints. They are safe only while the engine is idle, which G1 breaks.
@@ -612,7 +613,8 @@ the repair, and each failed there as its row describes.
        -datapath_only in the SDC.
      - The assertions request_tag_step, done_tag_step, stage_held_with_request, results_stable_at_completion,
        lane_results_held, load_held and, at tx_logic, sideband_fields_held, in every logic bench case
-       (``logic.logic_bench``). The SDC comes with the flow, which is not built yet (signoff/pending, flow).
+       (``logic.logic_bench``). The README lists every crossing with its clocks and protocol. The SDC comes
+       with the flow, which is not built yet (signoff/pending, flow).
    * - G8
      - rx_logic maps to 60,619 cells and 11,297 flip-flops (706 a lane), and the stock flow took 24 minutes on
        one thread for tx_logic's 5,223 cells, so a flat rx_logic would not finish within CI's 120 minutes. Run
@@ -751,8 +753,9 @@ training rules, the logic implementation and the CPU budget) was read against th
      - IDLE's wait for a wake has no time-out, since no_clock covers a stopped transmitter. The wake time-out
        of G3 starts when the first bit sees the marker pair.
      - Logic bench case long_idle: every time-out register at 200 ctl_clk cycles, 400 cycles in IDLE, then a
-       warm wake within 32 words. It passed before the repair too and keeps the wake time-out from becoming an
-       IDLE one. A missed wake is held by warm_wake_miss and cold_entry_miss (G3).
+       warm wake within 32 words. The RTL before the repair had no IDLE time-out either, and the case failed
+       there only on the first word lost at each wake (G2). It keeps the wake time-out from becoming an IDLE
+       one. A missed wake is held by warm_wake_miss and cold_entry_miss (G3).
 
 The same reading puts cold training with eight ref_dac bits at about 3,500 words (4.4 us) against 20 us, and
 the energy after the spine and deskew changes at about 0.12 pJ/bit against 0.6.

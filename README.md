@@ -60,7 +60,7 @@ Byte addresses on ctl_clk; k is the bit, 0 to 15.
 |---|---|---|---|
 | 0x00 | control | [0] train, [1] idle, [2] wake: write 1, read 0; [3] override | 0 |
 | 0x04 | status, read only | [3:0] state, [4] busy, [5] done, [6] failed, [7] verified, [8] timed_out, [9] no_clock, [31:16] in service, a bit each | 0 |
-| 0x08 | interrupt | [0] done, [1] failed; write 1 to clear; `irq_o` is their OR | 0 |
+| 0x08 | interrupt | [0] done, [1] failed, [2] a bit missed a wake and left service; write 1 to clear; `irq_o` is their OR | 0 |
 | 0x0C | clock_count, read only | [6:0] forwarded-clock tap edges in the last 64 ctl_clk cycles; 16 expected, under 8 sets no_clock | 0 |
 | 0x10 to 0x28 | time-outs of wake, steer, park, deskew, align, verify, active | [15:0] ctl_clk cycles | 256, 8192, 256, 2048, 256, 256, 256 |
 | 0x2C | search | [7:0] words of wait after each step, [15:8] words measured (at most 31) | 16, 12 |
@@ -68,7 +68,7 @@ Byte addresses on ctl_clk; k is the bit, 0 to 15.
 | 0x34 | no_signal_min | [6:0] codes | 8 |
 | 0x38 | out_of_range_ratio | [7:0] ratio x 256 | 196 |
 | 0x40 + 4k | bit k codes | [6:0] vref_even, [14:8] vref_odd, [21:16] deskew_even, [29:24] deskew_odd | 64, 64, 32, 32 |
-| 0x80 + 4k | bit k state | [1:0] steer, [2] strobe_sel, [3] word_delay, [7:4] slip; read only: [12:8] flags no_signal, out_of_range, no_eye, align_fail, verify_fail, [31:16] error count | steer 1, others 0 |
+| 0x80 + 4k | bit k state | [1:0] steer, [2] strobe_sel, [3] word_delay, [7:4] slip; read only: [13:8] flags no_signal, out_of_range, no_eye, align_fail, verify_fail, wake_fail, [31:16] error count | steer 1, others 0 |
 | 0xC0 + 4k | bit k separations, read only | [7:0], [15:8], [23:16] level separation at steering positions 0, 1, 2, both slicers summed, in codes | 0 |
 
 The states in status are 0 off, 1 wake, 2 steer, 3 park, 4 deskew, 5 align, 6 verify, 7 entering active,
@@ -78,8 +78,15 @@ override set and the sequencer not busy, and a write puts the bit in service wit
 
 ### Sequencer
 
-A train command runs the stages below on all 16 bits in parallel. Every stage has a time-out; a stage that
-times out sets its flag on every bit and training fails, so the sequence never hangs.
+A train command runs the stages below on all 16 bits in parallel. It is taken only while the sequencer is
+not busy (off, active, idle or failed); a train written during training is ignored, and so are settings
+written after it. Every stage has a time-out; a stage that times out sets its flag on every bit, a stop
+takes every bit out of service and training fails, so the sequence never hangs.
+
+Each stage is a request from the sequencer on ctl_clk to the training engine on the forwarded clock. A
+request carries a tag, and the sequencer moves on only when the engine returns that tag as done, so a stage
+completes only when the engine has carried out that very request, stops included. settle and clk_settle are
+driven from the engine's own WAKE state, so no outcome of a stage can leave them high.
 
 | Stage | What it does |
 |---|---|
@@ -89,11 +96,36 @@ times out sets its flag on every bit and training fails, so the sequence never h
 | DESKEW | PRBS7 on every bit. All 64 codes with strobe_sel 0, then with 1; a frame jump ends a pass window. The longest run of codes where both slicers pass wins, each slicer is centred on its own window around that run, and the strobe phase with the longer best window is kept. no_eye is set when no code passes on both slicers. |
 | ALIGN | The marker, repeated; the slip (0 to 15) steps until the marker shows in two words in a row. Then one sync word goes out on all bits at once, and bits that see it a word early wait a word. align_fail is set when no slip gives the marker or the sync word is not seen. |
 | VERIFY | PRBS7 for 128 words, checked on each bit's rebuilt serial stream. The error count is the number of words with an error. A bit goes into service when it has no error, saw ones and zeros and did not fail ALIGN. |
-| ACTIVE | Bits in service send data; the receiver starts its descrambler on the marker, and done raises `irq_o`. |
-| IDLE | The level pattern, with every code kept. The receiver arms its marker detector after 4 level words in a row. A warm wake at tx_logic (`wake_i`) sends the marker and data on every bit that sends the level pattern, with no sideband in its path; a write of control[2] wakes through the sideband. |
+| ACTIVE | Bits in service send two marker words and then data. Each receive lane counts exactly those two markers and descrambles the next word whatever its value, and done raises `irq_o`. Once the first bit has seen the marker pair the others get eight words; a bit in service that has not seen it by then is flagged wake_fail, taken out of service and raises interrupt [2]. The wait for the first bit ends by the active time-out. |
+| IDLE | The level pattern, with every code kept. The receiver arms its marker detector after 4 level words in a row, and only the marker pair wakes it. A warm wake at tx_logic (`wake_i`) sends the marker pair and data on every bit that sends the level pattern, with no sideband in its path, and enters ACTIVE as above; a write of control[2] wakes through the sideband. IDLE's wait for a wake has no time-out, because the memory may stay in self-refresh for any time; no_clock covers a transmitter that has stopped. |
 
-A flagged bit that passes VERIFY stays in service. Training fails when no bit is in service after VERIFY,
-and failed raises `irq_o`.
+A flagged bit that passes VERIFY stays in service; a bit flagged align_fail, verify_fail or wake_fail never
+is. Training fails when no bit is in service after VERIFY or after the entry into ACTIVE, and failed raises
+`irq_o`. A write of per-bit codes with override puts that bit in service and clears its align_fail,
+verify_fail and wake_fail; a write of control[2] from off or failed then brings the bits in service up
+through the sideband.
+
+### Clock crossings
+
+Every signal that crosses between ctl_clk and the 1.6 GHz clocks is either a gray-coded tag through a
+two-flop synchroniser or a field that the protocol holds still while the other side reads it. An assertion
+beside the logic checks each protocol. The held fields are to be constrained with set_max_delay
+-datapath_only in the flow's SDC, which is not built yet.
+
+| Signal | From, to | Protocol | Assertion |
+|---|---|---|---|
+| request tag | ctl_clk, rx_clk | gray, synchronised; moves one step an issue, at least three ctl_clk cycles apart | request_tag_step |
+| stage | ctl_clk, rx_clk | held from one request tag to the next | stage_held_with_request, stage_held |
+| settings (search, deskew, no_signal_min, out_of_range_ratio) | ctl_clk, rx_clk | taken into the snapshot when WAKE is issued, which happens only while the engine is idle | settings_held |
+| done tag | rx_clk, ctl_clk | gray, synchronised; the engine returns a tag when it finishes or abandons that request | done_tag_step |
+| lost, in_service (for the sequencer) | rx_clk, ctl_clk | set before the done tag moves | results_stable_at_completion |
+| codes, flags, error counts, separations | rx_clk, ctl_clk | still while the sequencer is not busy; per-bit reads return 0 while it is | lane_results_held |
+| in_service (status) | rx_clk, ctl_clk | synchronised, 16 bits that move only while the sequencer is busy | |
+| load lane, state and data | ctl_clk, rx_clk | written only while the sequencer is not busy, read by the engine during the load stage | load_held |
+| wake seen (a bit running) | rx_clk, ctl_clk | one bit, synchronised | |
+| forwarded-clock tap | rx_clk, ctl_clk | one bit, synchronised, counted by the clock monitor | |
+| sideband (pattern, steering, update) | rx_clk, tx_clk | fields move with the update toggle, which the transmitter synchronises; updates at least four words apart | sideband_spacing, sideband_fields_held |
+| ctl_rst_ni | ctl_clk, rx_clk | asserted asynchronously, released through a synchroniser and one stage a lane | |
 
 ### Model
 
@@ -166,8 +198,21 @@ spines; its deck ran 211 to 212 UI in 574 to 660 CPU seconds, 2.7 to 3.1 CPU sec
 2 ps step, run with the sparse solver in place of KLU, received the same 192 bits as with KLU (an earlier
 tree).
 
-The logic bench runs 21 cases and all pass, on parameter files generated again from characterisations at tt,
-ss_cold and ff_hot on this tree's netlists; reset_unknowns is 0 and both tops synthesise.
+The logic bench runs 30 cases on parameter files from characterisations at tt, ss_cold and ff_hot on this
+tree's netlists, with every assertion of the RTL compiled in, and all pass. Nine of them drive command
+sequences: a second train written 2, 5 and 10 ctl_clk cycles after the first (train_again2, train_again5,
+train_again10, the second also writing the search register), a STEER time-out and its stop (steer_timeout),
+a DESKEW time-out followed by codes written with override (deskew_timeout_override), a first user word that
+scrambles to the marker (first_word_marker), one bit's input held for 100 words from a warm wake and from
+the cold entry into ACTIVE (warm_wake_miss, cold_entry_miss), and an idle stay longer than every time-out
+register before a warm wake (long_idle). The testbench also fails a case on settle high outside WAKE, on
+a stage completed with no answer from the engine, and on any bit whose first word after a wake is not the
+first one sent. Run on the RTL before these repairs, all nine failed, and so did the binding case, whose
+first word after each wake was lost. With the missed bit the others wake in 40 words; every other case
+wakes in 9 or 10 words. The Icarus reset test counts unknown outputs with both resets held, after the
+transmit reset is released (1,000 tx_clk cycles) and after the control reset is released (1,000 ctl_clk
+and 7,983 rx_clk cycles); reset_unknowns is 0 at all three, and both tops synthesise. `make assertions`
+shows each assertion group firing on a planted patch (tests/faults/assertions/).
 
 CI (`.ci/run` on a clean clone, which also builds the model) took 56 minutes on 8 threads and 202 CPU
 minutes, on a machine that `make wire2` shared at the same time. That `signoff run` took about 191 CPU
