@@ -82,7 +82,7 @@ module reset_tb;
   assign rx_outputs = {settle, clk_settle, data_valid, irq, vref_even, vref_odd, deskew_even, deskew_odd,
                        strobe_sel, sideband, rx_data, reg_rdata};
 
-  // posedges of each clock since time 0, so each release's cycles are measured, not assumed
+  // rising edges of each clock, so each release's run is counted
   longint tx_edges, rx_edges, ctl_edges;
 
   initial begin
@@ -97,7 +97,7 @@ module reset_tb;
 
   localparam int ReleaseCycles = 1000;
 
-  // unknown (x or z) bits of every output of both tops; names each port that holds any
+  // unknown bits of every output, and the outputs when there are any
   function automatic int count_unknowns(string check);
     int total, port;
     total = 0;
@@ -132,22 +132,20 @@ module reset_tb;
     rst_n     = 1'b0;
     ctl_rst_n = 1'b0;
 
-    // held: both resets asserted for 100 ns with every clock running
+    // both resets held for 100 ns with every clock running
     #100000;
     held = count_unknowns("held");
 
-    // release tx_logic's reset on a falling edge of tx_clk, clear of its rising edges, then
-    // run 1,000 cycles of tx_clk with the inputs still at 0; rx_logic stays in reset
+    // transmit reset released, control reset still held
     @(negedge tx_clk);
     tx_from = tx_edges;
     rst_n   = 1'b1;
     repeat (ReleaseCycles) @(posedge tx_clk);
-    #10;  // past the last edge's updates
+    #10;
     tx_released = count_unknowns("tx released");
     $display("tx_release_tx_clk_cycles = %0d", tx_edges - tx_from);
 
-    // release rx_logic's ctl_clk-side reset on a falling edge of ctl_clk; rx_logic's own
-    // synchronisers release its rx_clk domain; run 1,000 cycles of both rx_clk and ctl_clk
+    // control reset released; rx_logic's own synchronisers release its rx_clk side
     @(negedge ctl_clk);
     rx_from   = rx_edges;
     ctl_from  = ctl_edges;
