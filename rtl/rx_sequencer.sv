@@ -96,7 +96,7 @@ module rx_sequencer import domcap_pkg::*; (
                      && state_q != SeqFailed;
   assign start     = train_i && !commanded;
 
-  // commands go out at least three cycles apart, so the engine never misses a toggle
+  // requests go out at least three cycles apart, so the engine sees every step of the tag
   assign issue = commanded && !issued_q && gap_q == 2'd3;
 
   always_comb begin
@@ -120,9 +120,9 @@ module rx_sequencer import domcap_pkg::*; (
         end
       end
       SeqIdleEnter: if (complete) state_d = SeqIdle;
-      // no time-out: the memory may stay in self-refresh for as long as it likes
+      // no time-out, because a self-refresh stay may be long
       SeqIdle: begin
-        // warm wake at the transmitter, seen by a first bit, or a wake from here through the sideband
+        // a first bit woken by the transmitter, or a wake from here through the sideband
         if ((wake_seen_i && !wake_seen_last_q) || wake_i) begin
           state_d = SeqEnter;
         end
