@@ -8,11 +8,12 @@ RTL_SOURCES := $(RTL_PACKAGE) $(filter-out $(RTL_PACKAGE),$(sort $(wildcard rtl/
 MODEL_PACKAGE := model/model_pkg.sv
 MODEL_BENCHES := model/replay_tb.sv model/model_check_tb.sv
 MODEL_SOURCES := $(MODEL_PACKAGE) $(filter-out $(MODEL_PACKAGE) $(MODEL_BENCHES),$(sort $(wildcard model/*.sv)))
+OPTIMISE := -O2
 # the assertions' disable iff reads the asynchronous resets as data, which is what SYNCASYNCNET reports
-VERILATOR := verilator --binary --timing --assert --no-sched-zero-delay --timescale 1ps/1fs -O2 -j 1 -Wall \
-             -Wno-SYNCASYNCNET -CFLAGS -O2
+VERILATOR := verilator --binary --timing --assert --no-sched-zero-delay --timescale 1ps/1fs $(OPTIMISE) -j 1 -Wall \
+             -Wno-SYNCASYNCNET -CFLAGS $(OPTIMISE)
 
-.PHONY: test unit model model-check signoff lane crossed plates wire2 clean
+.PHONY: test unit model model-check signoff lane crossed plates wire2 assertions clean
 
 test: unit model-check signoff
 
@@ -63,6 +64,10 @@ crossed: $(PYTHON)
 # lane, deskew, slicer and framing with every wire load doubled, outside CI; writes doc/wire2.rst
 wire2: $(PYTHON) model
 	$(PYTHON) benches/wire2.py
+
+# each assertion group fired by a planted bug in a copy of the tree, outside CI
+assertions: $(PYTHON)
+	$(PYTHON) benches/assertions.py
 
 # the plate geometry, its coupling table and both figures
 plates: $(PYTHON)
