@@ -212,7 +212,8 @@ first word after each wake was lost. With the missed bit the others wake in 40 w
 wakes in 9 or 10 words. The Icarus reset test counts unknown outputs with both resets held, after the
 transmit reset is released (1,000 tx_clk cycles) and after the control reset is released (1,000 ctl_clk
 and 7,983 rx_clk cycles); reset_unknowns is 0 at all three, and both tops synthesise. `make assertions`
-shows each assertion group firing on a planted patch (tests/faults/assertions/).
+applies six planted patches (tests/faults/assertions/), one for each group of assertions, and on this tree
+each fired its assertion in its logic bench case (6 of 6, 284 CPU seconds, outside CI).
 
 CI (`.ci/run` on a clean clone, which also builds the model) took 56 minutes on 8 threads and 202 CPU
 minutes, on a machine that `make wire2` shared at the same time. That `signoff run` took about 191 CPU
