@@ -577,10 +577,10 @@ module rx_lane import domcap_pkg::*; #(
   // Icarus and Yosys read none of these
   flagged_out_of_service: assert property (@(posedge clk_i) disable iff (!rst_ni)
     align_fail_q || verify_fail_q || wake_fail_q |-> !in_service_q)
-    else $error("bit %0d in service with flags %05b", BitIndex, flags_o);
+    else $error("bit %0d in service with flags %06b", BitIndex, flags_o);
 
   running_in_service: assert property (@(posedge clk_i) disable iff (!rst_ni)
-    run_q == RunOn |-> in_service_q)
+    running_o |-> in_service_q)
     else $error("bit %0d descrambles out of service", BitIndex);
 `endif
 `endif
