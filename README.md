@@ -288,7 +288,7 @@ Python packages of requirements.txt (numpy, pytest, matplotlib) before any targe
 | `make plates` | draws the plate and array geometry of the group on M9 (GDS in `build/plates/`), and rewrites the coupling table `layout/coupling.txt`, `doc/plates.png` and `doc/coupling.png` |
 | `make wire2` | runs the lane, deskew, slicer and framing benches at the five corners with every wire load at wire_scale 1 and 2 (signoff sim), and writes `doc/wire2.rst` from what they printed; not part of CI, and it exits non-zero while a run prints no figures |
 | `make crossed` | runs the leaf-block benches (rx_amp, ref_dac, transmit and clocks, front end, slicer, deskew, deser4) at the six corners that the specification's ranges allow and the locked set leaves out, such as ss at 0.735 V and ff with resistors and capacitors at +20%, and writes `build/crossed/results.md`; not part of CI |
-| `make assertions` | applies each planted bug in `tests/faults/assertions/` to its own copy of the sources under `build/assertions/`, builds the train binary there at -O0 and runs the logic bench case that the patch names, which must stop on the assertion that the patch names. There is one bug for each of settings_held, settle_in_wake, sideband_spacing, stage_left_by_event, flagged_out_of_service and request_tag_step, and all six fired in runs of 265 to 303 CPU seconds. It exits non-zero unless every bug fires, and it is not part of CI |
+| `make assertions` | applies each planted bug in `tests/faults/assertions/` to its own copy of the sources under `build/assertions/`, builds the train binary there at -O0 and runs the logic bench case that the patch names, which must stop on the assertion that the patch names. There is one bug for each of settings_held, settle_in_wake, sideband_spacing, stage_left_by_event, flagged_out_of_service and request_tag_step. It exits non-zero unless every bug fires, and it is not part of CI |
 
 `make unit` and `make signoff` run the two halves of `make test` alone. The logic bench runs on parameter
 files in `tests/cases/logic/`, which `tb/logic_params.py` writes from characterisations at tt, ss_cold and
@@ -308,4 +308,4 @@ ff_hot; run it again after a netlist change.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
 | `tests/` | unit tests of the measurements and benches, with their own inputs in `tests/cases/` |
-| `tests/faults/` | planted faults, a patch each, that signoff applies to a copy: a swapped deskew code bit, an inverted ref_dac MSB, a WAKE time-out that never expires and a units slip in the plate geometry script |
+| `tests/faults/` | planted faults, a patch each, that signoff applies to a copy: a swapped deskew code bit, an inverted ref_dac MSB, a WAKE time-out that never expires and a units slip in the plate geometry script; `assertions/` holds the planted bugs of `make assertions` |
