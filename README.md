@@ -175,7 +175,7 @@ ngspice's devices add no noise in transient.
 | rx_amp linearity over 200 mV either side (%) | 10 | 3.0 | 2.3 | 5.7 | 2.4 | 4.9 |
 | slicer decision for 20 mV with ref_dac driving the reference, worst of the lower / upper half of its span (ps) | 40 | **48.8 / 46.9** | **63.7 / 61.9** | **68.3 / 63.8** | 36.8 / 35.8 | **40.2** / 37.3 |
 | cold training of 16 bits on the model (us) | 20 | 6.09 | 6.09 | 6.09 | 6.09 | 6.09 |
-| warm wake on the model (words) | 32 | 10 | 10 | 10 | 10 | 10 |
+| warm wake on the model (words) | 32 | 9 | 9 | 9 | 9 | 9 |
 | nominal 1 um gap, no offset: bits flagged after training | 0 | 0 | 0 | 0 | 0 | 0 |
 | ref_dac settling margin against the search's wait (ns) | 0 | 8.1 | 2.9 | 2.9 | 12.4 | 12.4 |
 | slicer threshold error after the level search, worst of 20 seeds and 4 cases (mV) | 12 | 10.45 | 7.67 | 11.73 | 10.75 | 9.88 |
@@ -194,7 +194,7 @@ drawn from vdd_ctx (the forwarded clock's transmitter and the transmit dividers 
 vdd_crx (clk_rx and the receive dividers and spine). The receive side rose from 0.073 pJ/bit with the
 four-tap deskew units, which take 215 transistors a line against 145 before. The lane holds 1,546
 transistors, and the bench adds 46 as the receive logic's inputs and the other 15 bits' clock loads on both
-spines; its deck ran 211 to 212 UI in 574 to 660 CPU seconds, 2.7 to 3.1 CPU seconds a bit. The tt deck at a
+spines; its deck ran 211 to 212 UI in 253 to 313 CPU seconds, 1.2 to 1.5 CPU seconds a bit. The tt deck at a
 2 ps step, run with the sparse solver in place of KLU, received the same 192 bits as with KLU (an earlier
 tree).
 
@@ -215,14 +215,14 @@ and 7,983 rx_clk cycles); reset_unknowns is 0 at all three, and both tops synthe
 applies six planted patches (tests/faults/assertions/), one for each group of assertions, and on this tree
 each fired its assertion in its logic bench case (6 of 6, 284 CPU seconds, outside CI).
 
-CI (`.ci/run` on a clean clone, which also builds the model) took 56 minutes on 8 threads and 202 CPU
-minutes, on a machine that `make wire2` shared at the same time. That `signoff run` took about 191 CPU
-minutes against its budget of 180: lane 84.1 (15.9 to 18.2 a corner), model 26.6, slicer 17.4, deskew 12.8,
-framing 6.8, logic 3.6, plates 0.07 and the four planted faults about 40 (ref_dac 24.0, deskew 11.9, stage
-time-out about 4, plate units 0.1). A later CI run of the same benches on a quieter machine (35 minutes, 185
-CPU minutes in all, exit 0) took about 175: lane 80.2, model 23.1, slicer 16.4, deskew 11.1, framing 5.6,
-logic 3.1 and the faults about 35 (ref_dac 21.6, deskew 10.1). The budget leaves no room for the benches
-still to come, and the item stands in `signoff/pending` (cpu_budget).
+CI (`.ci/run` on a clean clone beside a copy of shared with an empty HOME, which also builds the model and
+runs the unit tests) took 17 minutes on 8 threads and 89 CPU minutes, with nothing else running. Its
+`signoff run` took about 83 CPU minutes against the budget of 195: lane 37.0 (6.8 to 8.2 a corner), model
+10.4, slicer 7.2, deskew 4.4, framing 3.7, logic 2.5, plates 0.04 and the four planted faults about 18
+(ref_dac 10.8, deskew 4.9, stage time-out about 2, plate units 0.03). The same benches read about twice as
+many CPU minutes in the CI runs of the tree before the sequence repairs (175 to 191 for the signoff run,
+lane 80 to 84), which ran on another machine; the lane figures of both are identical. The flow and the
+lane at 16 Gb/s are not built yet, so the item stands in `signoff/pending` (cpu_budget).
 
 ### Doubled wire loads
 
