@@ -213,7 +213,7 @@ wakes in 9 or 10 words. The Icarus reset test counts unknown outputs with both r
 transmit reset is released (1,000 tx_clk cycles) and after the control reset is released (1,000 ctl_clk
 and 7,983 rx_clk cycles); reset_unknowns is 0 at all three, and both tops synthesise. `make assertions`
 applies six planted patches (tests/faults/assertions/), one for each group of assertions, and on this tree
-each fired its assertion in its logic bench case (6 of 6, 284 CPU seconds, outside CI).
+each fired its assertion in its logic bench case (6 of 6, 274 CPU seconds, outside CI).
 
 CI (`.ci/run` on a clean clone beside a copy of shared with an empty HOME, which also builds the model and
 runs the unit tests) took 17 minutes on 8 threads and 89 CPU minutes, with nothing else running. Its
