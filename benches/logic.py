@@ -71,8 +71,7 @@ def cases():
                         "+override_after_fail"), "failed"))
     sequences.append(Case("first_word_marker", BINDING, ("+expected_steer=1", "+first_word_marker")))
     sequences.append(Case("warm_wake_miss", BINDING,
-                          ("+expected_steer=1", "+held_warm", f"+wake_most={MISSED_WAKE_WORDS_MOST}"),
-                          wake_most=MISSED_WAKE_WORDS_MOST))
+                          ("+expected_steer=1", "+held_warm"), wake_most=MISSED_WAKE_WORDS_MOST))
     sequences.append(Case("cold_entry_miss", BINDING, ("+expected_steer=1", "+held_cold")))
     sequences.append(Case("long_idle", BINDING, ("+expected_steer=1", "+long_idle")))
     listed += [dataclasses.replace(case, phases=phase) for case, phase in zip(sequences, phases[1::2])]
@@ -197,7 +196,8 @@ def run_case(case, folder, stale):
         return False, f"no parameter file {params.relative_to(ROOT)}", 0.0
     out = folder / case.name
     out.mkdir(parents=True, exist_ok=True)
-    plusargs = case.plusargs + (f"+tx_phase={case.phases[0]}", f"+rx_phase={case.phases[1]}")
+    plusargs = case.plusargs + (f"+tx_phase={case.phases[0]}", f"+rx_phase={case.phases[1]}",
+                                f"+wake_most={case.wake_most}")
     # at 4 steps a UI the model's decisions, quantised to 19.5 ps, came after the slicer clock's falling
     # edge once the slicer's clock-to-q reached 48.6 ps at tt
     if not any(arg.startswith("+steps_per_ui=") for arg in plusargs):

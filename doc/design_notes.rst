@@ -991,7 +991,7 @@ could wake that bit at the wrong scrambler phase (warm_wake_miss). At the cold e
 bit made the entry time out and fail the group with no bit flagged (cold_entry_miss). The engine now waits
 for the first bit to see the marker pair, gives the others eight more words, then flags each bit in service
 that has not seen it wake_fail, takes it out of service and raises interrupt [2]. The other bits wake in
-40 words instead of 9. IDLE itself keeps no time-out (long_idle).
+41 words instead of 9 to 11 (logic bench in CI). IDLE itself keeps no time-out (long_idle).
 
 Deskew sweep after a time-out
 -----------------------------

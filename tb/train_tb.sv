@@ -15,6 +15,7 @@ module train_tb;
   int                    wake_most;
   localparam int         HeldWords     = 100;
   localparam int         ShortTimeout  = 200;
+  localparam logic [5:0] WakeFailFlag  = 6'b100000;
   localparam string      StageNames [8] = '{"off", "wake", "steer", "park", "deskew", "align",
                                             "verify", "active_entry"};
 
@@ -146,6 +147,8 @@ module train_tb;
 
   // probes into the lanes
   logic [Bits-1:0][14:0] tx_scrambler;
+  logic [Bits-1:0][2:0]  tx_pattern;
+  logic [Bits-1:0][1:0]  tx_markers;
   logic [Bits-1:0][1:0]  tx_steer;
   logic [Bits-1:0][6:0]  high_even, low_even, high_odd, low_odd;
 
@@ -263,8 +266,6 @@ module train_tb;
 
   // count of the first data word that each bit sends after its markers
   logic [Bits-1:0][11:0] first_sent_count;
-  logic [Bits-1:0][2:0]  tx_pattern;
-  logic [Bits-1:0][1:0]  tx_markers;
   initial begin
     first_sent_count = '0;
     forever begin
@@ -513,7 +514,7 @@ module train_tb;
         fail($sformatf("bit %0d steer %0d, expected %0d", k, state[1:0], expected_steer));
       end
       if (held_cold && k == held_bit) begin
-        if (state[13:8] != 6'b100000) fail($sformatf("bit %0d flags %06b after missing the wake", k, state[13:8]));
+        if (state[13:8] != WakeFailFlag) fail($sformatf("bit %0d flags %06b after missing the wake", k, state[13:8]));
       end else if (flags_at_least ? (state[13:8] & expected_flags) != expected_flags
                                   : state[13:8] != expected_flags) begin
         fail($sformatf("bit %0d flags %06b, expected %s %06b", k, state[13:8],
@@ -600,7 +601,7 @@ module train_tb;
     // a bit that missed the wake is flagged, out of service, and raised the interrupt
     if (held_warm) begin
       read_register(8'h80 + 8'(4 * held_bit), value);
-      if (value[13:8] != 6'b100000) fail($sformatf("bit %0d flags %06b after missing the wake", held_bit, value[13:8]));
+      if (value[13:8] != WakeFailFlag) fail($sformatf("bit %0d flags %06b after missing the wake", held_bit, value[13:8]));
       if (u_rx.in_service[held_bit]) fail($sformatf("bit %0d still in service after missing the wake", held_bit));
       read_register(Interrupt, value);
       if (value != 32'h4) fail($sformatf("interrupt %0h after a missed wake", value));

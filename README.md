@@ -208,8 +208,8 @@ the cold entry into ACTIVE (warm_wake_miss, cold_entry_miss), and an idle stay l
 register before a warm wake (long_idle). The testbench also fails a case on settle high outside WAKE, on
 a stage completed with no answer from the engine, and on any bit whose first word after a wake is not the
 first one sent. Run on the RTL before these repairs, all nine failed, and so did the binding case, whose
-first word after each wake was lost. With the missed bit the others wake in 40 words; every other case
-wakes in 9 or 10 words. The Icarus reset test counts unknown outputs with both resets held, after the
+first word after each wake was lost. With the missed bit the others wake in 41 words; every other case
+wakes in 9 to 11 words (CI run). The Icarus reset test counts unknown outputs with both resets held, after the
 transmit reset is released (1,000 tx_clk cycles) and after the control reset is released (1,000 ctl_clk
 and 7,983 rx_clk cycles); reset_unknowns is 0 at all three, and both tops synthesise. `make assertions`
 applies six planted patches (tests/faults/assertions/), one for each group of assertions, and on this tree
