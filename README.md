@@ -194,7 +194,7 @@ drawn from vdd_ctx (the forwarded clock's transmitter and the transmit dividers 
 vdd_crx (clk_rx and the receive dividers and spine). The receive side rose from 0.073 pJ/bit with the
 four-tap deskew units, which take 215 transistors a line against 145 before. The lane holds 1,546
 transistors, and the bench adds 46 as the receive logic's inputs and the other 15 bits' clock loads on both
-spines; its deck ran 211 to 212 UI in 253 to 313 CPU seconds, 1.2 to 1.5 CPU seconds a bit. The tt deck at a
+spines; its deck ran 211 to 212 UI in 215 to 253 CPU seconds, 1.0 to 1.2 CPU seconds a bit. The tt deck at a
 2 ps step, run with the sparse solver in place of KLU, received the same 192 bits as with KLU (an earlier
 tree).
 
@@ -216,10 +216,11 @@ applies six planted patches (tests/faults/assertions/), one for each group of as
 each fired its assertion in its logic bench case (6 of 6, 274 CPU seconds, outside CI).
 
 CI (`.ci/run` on a clean clone beside a copy of shared with an empty HOME, which also builds the model and
-runs the unit tests) took 17 minutes on 8 threads and 89 CPU minutes, with nothing else running. Its
-`signoff run` took about 83 CPU minutes against the budget of 195: lane 37.0 (6.8 to 8.2 a corner), model
-10.4, slicer 7.2, deskew 4.4, framing 3.7, logic 2.5, plates 0.04 and the four planted faults about 18
-(ref_dac 10.8, deskew 4.9, stage time-out about 2, plate units 0.03). The same benches read about twice as
+runs the unit tests) took 15 minutes on 8 threads and 76 CPU minutes, with nothing else running. Its
+`signoff run` took about 71 CPU minutes against the budget of 195: lane 31.0 (5.9 to 6.7 a corner), model
+9.1, slicer 6.6, deskew 4.2, framing 2.7, logic 2.1, plates 0.03 and the four planted faults about 15.5
+(ref_dac 9.1, deskew 4.4, stage time-out about 2, plate units 0.03). A run of the same benches just before
+it, on a tree that differs only in the testbench's wiring of the wake limit, took 83 CPU minutes. The same benches read about twice as
 many CPU minutes in the CI runs of the tree before the sequence repairs (175 to 191 for the signoff run,
 lane 80 to 84), which ran on another machine; the lane figures of both are identical. The flow and the
 lane at 16 Gb/s are not built yet, so the item stands in `signoff/pending` (cpu_budget).
