@@ -31,7 +31,7 @@ between the dies (16 word clocks in the benches) is not part of the slice.
 | tx_logic `data_i` | 16 x 16 | clk_i | user words, taken when `word_ready_o` is high |
 | tx_logic `wake_i` | 1 | clk_i | warm wake at the transmitting slice |
 | tx_logic `sideband_i` | 81 | clk_i | commands from rx_logic after the sideband path |
-| tx_logic `tx_bits_o`, `tx_en_o` | 16 x 8, 16 x 6 | clk_i | b0..b7 of the next cycle and the segment enables |
+| tx_logic `tx_bits_o`, `tx_en_o` | 16 x 8, 16 x 6 | clk_i | b0..b7 of the next cycle on tx_slice de0 do0 de1 do1 de2 do2 de3 do3 (b0 first on the wire), and the segment enables |
 | tx_logic `fwd_en_o` | 1 | clk_i | forwarded clock on |
 | rx_logic `rx_q_i` | 16 x 8 | clk_i | deser4 outputs, qe0 qo0 qe1 qo1 ... |
 | rx_logic `settle_o` | 1 | clk_i | settle of rx_amp |
