@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -30,6 +32,10 @@ NEIGHBOUR_PHASES = (42, 85)
 NEIGHBOUR_LEAD = 12e-12
 SHARED_OVER = 16
 SAMPLE_AFTER_STROBE = 600e-12
+# the specification's temperature range; at each end the lane also runs on the other end's codes
+TEMPERATURE_RANGE = (0.0, 105.0)
+TEMPERATURE_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE)
+OTHER_END = "other_end"
 
 CHECKS = {
     "char_rx_amp": ("rx_amp_gain", "rx_amp_linearity_pct"),
@@ -45,6 +51,50 @@ def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def other_temperature(temp):
+    """The other end of the temperature range, or None inside it."""
+    low, high = TEMPERATURE_RANGE
+    if temp == low:
+        return high
+    if temp == high:
+        return low
+    return None
+
+
+def header_at(text, temp, other):
+    """A corner's header with its one .temp line moved from temp to other."""
+    lines = TEMPERATURE_LINE.findall(text)
+    if len(lines) != 1:
+        raise ValueError(f"the header holds {len(lines)} .temp lines, not one")
+    if float(lines[0]) != temp:
+        raise ValueError(f"the header's .temp {lines[0]} is not the corner's {temp:g}")
+    return TEMPERATURE_LINE.sub(f".temp {other:g}", text)
+
+
+def start_other_end(folder, temp):
+    """Characterise and train at the other end of the temperature range in a folder of its own, so
+    its decks take that end's header; None inside the range."""
+    other = other_temperature(temp)
+    if other is None:
+        return None
+    sub = folder / OTHER_END
+    sub.mkdir(exist_ok=True)
+    header = sub / "header.spice"
+    header.write_text(header_at(Path(os.environ["SIGNOFF_HEADER"]).read_text(), temp, other))
+    environment = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(sub),
+                                "SIGNOFF_TEMP": f"{other:g}"}
+    with open(sub / "codes.log", "w") as output:
+        return subprocess.Popen([sys.executable, __file__, "--codes"], env=environment, stdout=output,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+
+def finish_other_end(folder, process):
+    _, status, _ = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise RuntimeError(f"training at the other end of the temperature range failed, see {OTHER_END}/codes.log")
+    return codes.read_codes(folder / OTHER_END / "train" / "codes.txt")[0]
 
 
 def serial_stream():
@@ -81,7 +131,7 @@ def settle_release(params):
     return crossing(params, 8 * IDLE_WORDS + SETTLE_BITS)
 
 
-def lane_deck(params, settings, stream, clock_plate, stop):
+def lane_deck(params, settings, stream, clock_plate, stop, name="lane"):
     text = "* supplies, split for the energy figure\n"
     text += "".join(f"V{name} vdd_{name} 0 {{vdd}}\n" for name in ("tx", "rx", "ctx", "crx", "dummy"))
     text += "\n* forwarded-rate clock and transmit data\n" + stimulus.clock_sources() + stimulus.data_sources(stream)
@@ -124,7 +174,7 @@ def lane_deck(params, settings, stream, clock_plate, stop):
     # over the first 5 ns at tt, for 36 % less cpu; 3 ps moved them by 2.6 mV and 0.9 ps against 2 ps
     # over the whole tt deck, the centring error by 0.56 ps and the eye by 0.04 mV, for 30 % less
     text += f".tran 1p {stop * 1e12:.1f}p 0 3p\n"
-    text += ".control\nrun\nwrdata lane.txt " + " ".join(PROBES) + "\n.endc\n.end\n"
+    text += f".control\nrun\nwrdata {name}.txt " + " ".join(PROBES) + "\n.endc\n.end\n"
     return text
 
 
@@ -255,9 +305,41 @@ def slicer_resolution(folder, vdd):
     return resolution.span_figures(decisions)
 
 
+def read_run(folder, name):
+    names = [probe.replace("xlane.", "").replace("xrx.", "") for probe in PROBES]
+    data = wave.read_wrdata(folder / f"{name}.txt", names)
+    return {probe: data[short] for probe, short in zip(PROBES, names)} | {"time": data["time"]}
+
+
+def sampling(run, results, stream, vdd, t_first=None):
+    """Bit errors and both slicers' sampling margins of one lane run, with the bits starting at t_first
+    or, without it, where this run's slicer input puts them."""
+    first = first_compared()
+    bits = stream[first:first + PRBS_BITS]
+    if t_first is None:
+        predicted = crossing(results, first)
+        t_first = eye.bit_start(run["time"], run["v(xlane.xrx.amp)"], UI, bits, predicted - UI / 2,
+                                predicted + UI / 2)
+    shift, errors, checked = prbs.locate(received_bits(run, vdd), stream, first, PRBS_BITS)
+    delay = results["slicer_delay_ps"] * 1e-12
+    even = slicer_margins(run, t_first, bits, "v(xlane.xrx.clk_even)", "v(xlane.xrx.vref_even)", delay, vdd)
+    odd = slicer_margins(run, t_first, bits, "v(xlane.xrx.clk_odd)", "v(xlane.xrx.vref_odd)", delay, vdd)
+    return t_first, bits, shift, errors, checked, even, odd
+
+
+def codes_only():
+    """Characterise and train at the run's corner; the logic writes the codes to train/codes.txt."""
+    folder, vdd = stimulus.environment("lane")
+    geometry = (float(os.environ["SIGNOFF_GAP_UM"]), float(os.environ["SIGNOFF_OFFSET_UM"]))
+    characterise.characterise(folder, vdd, [geometry])
+    settings = train(folder, characterise.parameter_file(folder, geometry))[0]
+    log(f"lane at {os.environ['SIGNOFF_TEMP']} C: codes of bit 0 {settings}")
+
+
 def main():
     folder, vdd = stimulus.environment("lane")
     geometry = (float(os.environ["SIGNOFF_GAP_UM"]), float(os.environ["SIGNOFF_OFFSET_UM"]))
+    other_end = start_other_end(folder, float(os.environ["SIGNOFF_TEMP"]))
     checks = {name: stimulus.start(folder, name.replace("char_", "check_"),
                                    (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1])
               for name in CHECKS}
@@ -284,6 +366,15 @@ def main():
                                        front_end_deck(results, stream, settings["steer"], bit, f"front_end_idle_{idle}",
                                                       release))
                   for idle, (bit, release) in releases.items()}
+
+    # the same lane on the codes trained at the other end of the temperature range
+    held = None
+    if other_end is not None:
+        held = finish_other_end(folder, other_end)
+        log(f"lane: codes of bit 0 trained at the other end of the temperature range {held}")
+        held_job = stimulus.start(folder, "lane_held",
+                                  lane_deck(results, held, stream, results["clock_plate_v"], stop, "lane_held"),
+                                  levels=True)
     model_time, model_amp = replay(folder, params_file, settings, stream, results)
     figures = {}
     for name, job in checks.items():
@@ -297,14 +388,13 @@ def main():
     for job in front_jobs.values():
         stimulus.finish(folder, job)
     stimulus.finish(folder, lane_job)
+    if held is not None:
+        stimulus.finish(folder, held_job)
 
-    names = [probe.replace("xlane.", "").replace("xrx.", "") for probe in PROBES]
-    data = wave.read_wrdata(folder / "lane.txt", names)
-    run = {probe: data[short] for probe, short in zip(PROBES, names)} | {"time": data["time"]}
+    run = read_run(folder, "lane")
+    t_first, bits, shift, errors, checked, (even, even_curve), (odd, odd_curve) = sampling(run, results, stream, vdd)
     first = first_compared()
-    bits = stream[first:first + PRBS_BITS]
     predicted = crossing(results, first)
-    t_first = eye.bit_start(run["time"], run["v(xlane.xrx.amp)"], UI, bits, predicted - UI / 2, predicted + UI / 2)
     opening = eye.fold(run["time"], run["v(xlane.xrx.amp)"], UI, t_first, bits)
     drift = {}
     for idle in front_jobs:
@@ -316,15 +406,10 @@ def main():
     model_first = eye.bit_start(model_time, model_amp, UI, bits, predicted - UI / 2, predicted + UI / 2)
     model_eye = eye.fold(model_time, model_amp, UI, model_first, bits)
 
-    received = received_bits(run, vdd)
-    shift, errors, checked = prbs.locate(received, stream, first, PRBS_BITS)
 
     window = (t_first, t_first + PRBS_BITS * UI)
     joules = {name: energy.supply_energy(run["time"], run[f"i(v{name})"], vdd, *window)
               for name in ("tx", "rx", "ctx", "crx")}
-    delay = results["slicer_delay_ps"] * 1e-12
-    even, even_curve = slicer_margins(run, t_first, bits, "v(xlane.xrx.clk_even)", "v(xlane.xrx.vref_even)", delay, vdd)
-    odd, odd_curve = slicer_margins(run, t_first, bits, "v(xlane.xrx.clk_odd)", "v(xlane.xrx.vref_odd)", delay, vdd)
     np.savetxt(folder / "margins.txt", np.column_stack([even_curve[0] * 1e12, even_curve[1] * 1e3, odd_curve[1] * 1e3]),
                header=f"offset_ps even_mv odd_mv; even early {even.early * 1e12:.2f} late {even.late * 1e12:.2f}, "
                       f"odd early {odd.early * 1e12:.2f} late {odd.late * 1e12:.2f}")
@@ -363,14 +448,41 @@ def main():
         "training_flags": settings["flags"],
         "latency_bits": shift,
         "transistor_bits": round(stop / UI),
-        "cpu_minutes": cpu_minutes(),
     }
+    if held is not None:
+        # the held deck sends the same data, and its slicers' kickback at other instants moved the best
+        # fit of the bit start by up to 26 ps at ff_cold, which put sampling instants in the wrong bit
+        *_, held_shift, held_errors, held_checked, (held_even, _), (held_odd, _) = sampling(
+            read_run(folder, "lane_held"), results, stream, vdd, t_first)
+        held_margins = (held_even.early, held_even.late, held_odd.early, held_odd.late)
+        figures |= {
+            "held_bit_errors": held_errors,
+            "held_bits_checked": held_checked,
+            "held_margin_ui": min(held_margins) / UI,
+            "held_even_margin_mv": held_even.volts * 1e3,
+            "held_even_early_ui": held_even.early / UI,
+            "held_even_late_ui": held_even.late / UI,
+            "held_odd_margin_mv": held_odd.volts * 1e3,
+            "held_odd_early_ui": held_odd.early / UI,
+            "held_odd_late_ui": held_odd.late / UI,
+            "held_latency_bits": held_shift,
+            "held_vref_even_code": held["vref_even"],
+            "held_vref_odd_code": held["vref_odd"],
+            "held_deskew_even_code": held["deskew_even"],
+            "held_deskew_odd_code": held["deskew_odd"],
+            "held_strobe_sel": held["strobe_sel"],
+            "held_steer_position": held["steer"],
+            "held_training_flags": held["flags"],
+        }
+    figures["cpu_minutes"] = cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--codes", action="store_true", help="characterise and train only")
     try:
-        main()
+        codes_only() if parser.parse_args().codes else main()
     except (RuntimeError, ValueError, KeyError) as error:
         sys.exit(f"lane: {error}")

@@ -1009,3 +1009,31 @@ SVA feature. The assertions sit inside ``ifndef SYNTHESIS`` and ``ifndef __ICARU
 the RTL with ``-D SYNTHESIS``, as the stock flow does. Verilator reports SYNCASYNCNET for every ``disable
 iff`` on an asynchronous reset, which the Makefile turns off. Verilator 5.046 does not take ``|-> ##1``, so
 the properties use ``$past`` and ``$stable`` with ``|->``.
+
+Codes held across the temperature range
+---------------------------------------
+
+The codes are trained once and kept through ACTIVE and IDLE, so a slice trained cold must still receive
+error-free words hot, and the other way round. At each end of 0 to 105 C the lane bench also characterises
+and trains at the other end of the range, in a folder of its own with that end's header, and runs the
+transistor lane again on those codes (deck lane_held). With the 31-stage deskew line it gave the following,
+the worse slicer on each side (a negative figure in mV is a sampling instant on the wrong side of the
+reference, where no timing margin is left):
+
+=======  ===================================  ==========  ========================  ===========================
+corner   codes trained at                     bit errors  early / late margin (ps)  sampling instant in the bit
+=======  ===================================  ==========  ========================  ===========================
+ss_cold  ss_hot: deskew 47/46, strobe_sel 0   0 in 127    0 / 0 (-88.7 mV)          0.97 to 1.00
+ss_hot   ss_cold: deskew 28/28, strobe_sel 1  7 in 127    0 / 0 (-28.8 mV)          0.82 to 0.85
+ff_cold  ff_hot: deskew 26/26, strobe_sel 0   0 in 127    21.6 / 51.9               0.32 to 0.33
+ff_hot   ff_cold: deskew 38/38, strobe_sel 0  0 in 127    59.9 / 11.2               0.74 to 0.77
+=======  ===================================  ==========  ========================  ===========================
+
+The sampling instant is the slicer's clock edge plus its characterised sampling delay, and the bits start
+where the lane run on the corner's own codes puts them; on those codes each corner samples 0.40 to 0.57 of
+the way into the bit. The held deck's own fit of the bit start came out up to 26 ps later (ff_cold), because
+its slicers kick back into the slicer input at other instants, and it put sampling instants in the wrong bit.
+The line's insertion delay is about 300 ps at code 0 at ss, and inverter delay in this
+kit grows by 6 to 9.5% from 0 to 105 C for every threshold flavour (lvt, rvt, slvt and sram chains at ss
+and ff), so the line alone moves the sampling clock by 29.5 ps at code 28 and 34.1 ps at code 47 at ss,
+against 15.8 ps for the data at the slicer input and 21.2 ps for rx_clk at the end of the spine.
