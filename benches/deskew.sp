@@ -1,5 +1,5 @@
 deskew code sweep, codes 63 down to 0 on a running clock
-.param period=156.25p binary_phase=150p unit_phase=140p unit_slope=65p
+.param period=156.25p binary_phase=140p unit_phase=155p unit_slope=20p
 .param high_phase={period/2}
 .param edges_per_code=2
 * a 2 ps maximum step moved every step by at most 0.02 ps and every delay by at most 0.29 ps against
@@ -29,12 +29,13 @@ Nother_n other in 0 0 nmos_lvt l=20n nfin=9 asej=1.3122e-14 adej=1.3122e-14 psej
 Cwother other 0 {0.15f*cap_scale*wire_scale}
 
 * code, from 63 down, edges_per_code clock edges a code and two more for the first code under
-* each value of c5..c3; at ss the line's delay still follows the edge before by about a fifth of
-* their difference, so the last edge of a code is the one measured. c0..c2 change once an edge
-* has left line2 and line3, and each unit once it has left the unit's taps at ss_hot with doubled
-* wire loads; at ff the next edge may be on them then, so the new code's edges before the measured
-* one settle the line. edges_per_code=1 takes about 0.56 of the run and reads within 0.2 ps of two
-* edges a code at ff_cold and ss_hot
+* each value of c5..c3; at ss the line's delay still follows the edge before, so the last edge of a
+* code is the one measured. Each bit changes once the measured edge has left its taps at ss_hot with
+* doubled wire loads and before the next edge reaches them; unit7 sits first on the line and unit1
+* last, so a unit's change comes unit_slope later for each unit further along. At the faster corners
+* the next edge may be on the taps then, and the new code's edges before the measured one settle
+* the line. c5 starts low and rises after the first edge: the spine's first pulse is 64 ps high at
+* ss_hot with doubled wire loads, and at code 63 the line lost it
 Vc0 c0_source 0 pwl(0 {vdd} {4*period+binary_phase-5p} {vdd} {4*period+binary_phase+5p} 0
 + {(4+1*edges_per_code)*period+binary_phase-5p} 0 {(4+1*edges_per_code)*period+binary_phase+5p} {vdd}
 + {(4+2*edges_per_code)*period+binary_phase-5p} {vdd} {(4+2*edges_per_code)*period+binary_phase+5p} 0
@@ -149,30 +150,31 @@ Vc2 c2_source 0 pwl(0 {vdd} {(4+3*edges_per_code)*period+binary_phase-5p} {vdd}
 + {(4+55*edges_per_code+12)*period+binary_phase-5p} 0 {(4+55*edges_per_code+12)*period+binary_phase+5p} {vdd}
 + {(4+59*edges_per_code+14)*period+binary_phase-5p} {vdd} {(4+59*edges_per_code+14)*period+binary_phase+5p} 0)
 Rc2 c2_source c2 200
-Vc3 c3_source 0 pwl(0 {vdd} {(4+7*edges_per_code)*period+unit_phase+7*unit_slope-5p} {vdd}
-+ {(4+7*edges_per_code)*period+unit_phase+7*unit_slope+5p} 0
-+ {(4+15*edges_per_code+2)*period+unit_phase+6*unit_slope-5p} 0
-+ {(4+15*edges_per_code+2)*period+unit_phase+6*unit_slope+5p} {vdd}
-+ {(4+23*edges_per_code+4)*period+unit_phase+5*unit_slope-5p} {vdd}
-+ {(4+23*edges_per_code+4)*period+unit_phase+5*unit_slope+5p} 0
-+ {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope-5p} 0
-+ {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope+5p} {vdd}
-+ {(4+39*edges_per_code+8)*period+unit_phase+3*unit_slope-5p} {vdd}
-+ {(4+39*edges_per_code+8)*period+unit_phase+3*unit_slope+5p} 0
-+ {(4+47*edges_per_code+10)*period+unit_phase+2*unit_slope-5p} 0
-+ {(4+47*edges_per_code+10)*period+unit_phase+2*unit_slope+5p} {vdd}
-+ {(4+55*edges_per_code+12)*period+unit_phase+1*unit_slope-5p} {vdd}
-+ {(4+55*edges_per_code+12)*period+unit_phase+1*unit_slope+5p} 0)
+Vc3 c3_source 0 pwl(0 {vdd} {(4+7*edges_per_code)*period+unit_phase-5p} {vdd}
++ {(4+7*edges_per_code)*period+unit_phase+5p} 0
++ {(4+15*edges_per_code+2)*period+unit_phase+1*unit_slope-5p} 0
++ {(4+15*edges_per_code+2)*period+unit_phase+1*unit_slope+5p} {vdd}
++ {(4+23*edges_per_code+4)*period+unit_phase+2*unit_slope-5p} {vdd}
++ {(4+23*edges_per_code+4)*period+unit_phase+2*unit_slope+5p} 0
++ {(4+31*edges_per_code+6)*period+unit_phase+3*unit_slope-5p} 0
++ {(4+31*edges_per_code+6)*period+unit_phase+3*unit_slope+5p} {vdd}
++ {(4+39*edges_per_code+8)*period+unit_phase+4*unit_slope-5p} {vdd}
++ {(4+39*edges_per_code+8)*period+unit_phase+4*unit_slope+5p} 0
++ {(4+47*edges_per_code+10)*period+unit_phase+5*unit_slope-5p} 0
++ {(4+47*edges_per_code+10)*period+unit_phase+5*unit_slope+5p} {vdd}
++ {(4+55*edges_per_code+12)*period+unit_phase+6*unit_slope-5p} {vdd}
++ {(4+55*edges_per_code+12)*period+unit_phase+6*unit_slope+5p} 0)
 Rc3 c3_source c3 200
-Vc4 c4_source 0 pwl(0 {vdd} {(4+15*edges_per_code+2)*period+unit_phase+6*unit_slope-5p} {vdd}
-+ {(4+15*edges_per_code+2)*period+unit_phase+6*unit_slope+5p} 0
-+ {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope-5p} 0
-+ {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope+5p} {vdd}
-+ {(4+47*edges_per_code+10)*period+unit_phase+2*unit_slope-5p} {vdd}
-+ {(4+47*edges_per_code+10)*period+unit_phase+2*unit_slope+5p} 0)
+Vc4 c4_source 0 pwl(0 {vdd} {(4+15*edges_per_code+2)*period+unit_phase+1*unit_slope-5p} {vdd}
++ {(4+15*edges_per_code+2)*period+unit_phase+1*unit_slope+5p} 0
++ {(4+31*edges_per_code+6)*period+unit_phase+3*unit_slope-5p} 0
++ {(4+31*edges_per_code+6)*period+unit_phase+3*unit_slope+5p} {vdd}
++ {(4+47*edges_per_code+10)*period+unit_phase+5*unit_slope-5p} {vdd}
++ {(4+47*edges_per_code+10)*period+unit_phase+5*unit_slope+5p} 0)
 Rc4 c4_source c4 200
-Vc5 c5_source 0 pwl(0 {vdd} {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope-5p} {vdd}
-+ {(4+31*edges_per_code+6)*period+unit_phase+4*unit_slope+5p} 0)
+Vc5 c5_source 0 pwl(0 0 {period+unit_phase+3*unit_slope-5p} 0 {period+unit_phase+3*unit_slope+5p} {vdd}
++ {(4+31*edges_per_code+6)*period+unit_phase+3*unit_slope-5p} {vdd}
++ {(4+31*edges_per_code+6)*period+unit_phase+3*unit_slope+5p} 0)
 Rc5 c5_source c5 200
 
 Xdeskew in c0 c1 c2 c3 c4 c5 out vdd 0 deskew
