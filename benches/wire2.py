@@ -38,14 +38,17 @@ SLICER_MEMORY = ("the slicer bench stops at ss_cold and ss_hot with doubled wire
 SLICER_SPEED = ("the slicer's 20 mV decision takes longer than 40 ps at tt and ss at either scale; the row is in "
                 "signoff/pending (doc/design_notes.rst, \"Slicer resolution with the double-tail comparator\" and "
                 "\"Slicer resolution over the reference span\")")
-LANE_SLOW = ("with doubled wire loads the lane bench stops before its transistor lane at both ss corners: at "
-             "ss_cold the model's odd slicer decides after its clock has fallen (its characterised clock-to-q "
-             "exceeds half a period, the slicer's speed again), and at ss_hot the receive spine is slew-limited, "
-             "so rx_clkb is high for 49 ps of 156 ps and no source that the characterisation can shape gives the "
-             "deskew line that clock (doc/design_review.rst, W3 and W4)")
+LANE_SLOW = ("with doubled wire loads the lane bench stops in its characterisation at both ss corners: the even "
+             "deskew line's sweep loses clock pulses with the 54 % high phase (84.5 ps at ss_cold, 84.7 ps at "
+             "ss_hot) that the slew-limited receive spine leaves it, the duty tolerance that the 15-stage line gave "
+             "up for its shorter delay (signoff/pending, deskew_duty; doc/design_notes.rst, \"Codes held across the "
+             "temperature range\"). With the 31-stage line the bench got further and stopped at ss_cold in "
+             "training, on the odd slicer's late decision, and at ss_hot on rx_clkb's 49 ps high phase "
+             "(doc/design_review.rst, W3 and W4)")
 REASONS = {
     **dict.fromkeys(("prbs_corners", "prbs_corners_bits", "eye_height_slow", "eye_width_slow", "model_eye_agreement",
-                     "baseline_drift", "rx_amp_gain_min", "rx_amp_gain_max", "rx_amp_linearity", "centring_error"),
+                     "baseline_drift", "rx_amp_gain_min", "rx_amp_gain_max", "rx_amp_linearity", "centring_error",
+                     "held_codes_errors", "held_codes_bits", "held_codes_margin"),
                     LANE_SLOW),
     "threshold_error": SLICER_MEMORY,
     "slicer_seeds": SLICER_MEMORY,

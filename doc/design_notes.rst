@@ -244,7 +244,7 @@ Deskew stages losing pulses
 ---------------------------
 
 With the lane's drive, 3-fin deskew stages lost clock pulses at ss_hot: the loaded taps no longer reached
-the rails (deskew bench). The stages were made 6 fins, and are now 8 (see Deskew with doubled wire loads).
+the rails (deskew bench). The stages were made 6 fins, then 8 (see Deskew with doubled wire loads).
 
 Deskew load memory
 ------------------
@@ -281,10 +281,10 @@ by up to 0.80 ps a ps, and at tt by at most 0.12 (deskew duty decks, ff not run)
 phase at codes 56 and 63 the line drops the first pulse after start-up; the steady pulses pass. The loaded
 taps do not finish their short phase: at code 56 with a 73 ps high phase line16 peaks at 0.586 V of 0.665 V,
 and the high phase shrinks from 71 ps at line2 to 52 ps at line16. Splitting each load gate into an nmos and a
-pmos did not help. Each unit has since been spread over four taps, which cut these figures to 0.34 ps a ps or
+pmos did not help. Spreading each unit over four taps then cut these figures to 0.34 ps a ps or
 less at single wire loads (Deskew with doubled wire loads). Changing the code from 31 to 32 or back with the
 clock running also lost a pulse at 3 of 8 clock phases at ss_hot (output spacing up to 317 ps); changing only
-the binary bits or only the upper bits lost none; this has not been run on the present line. The code change
+the binary bits or only the upper bits lost none; this has not been run on the lines since. The code change
 and the sensitivity with doubled wire loads stay open and are listed in signoff/pending (deskew_duty). A lost
 pulse during training costs one word at the deser4, which the training's comparisons over many words absorb;
 in the lane's data phase the codes do not change.
@@ -300,23 +300,23 @@ the whole half period (line16 peaked at 0.575 V of 0.665 V), so every edge start
 left the tap, and a phase that arrived short left the tap shorter still. At code 63 the line stretched a
 change of the input's high phase about 4.5 times at ss_hot with single wire loads (fixed-code deck, below).
 
-Each unit is now spread over four taps, two of each edge, with a quarter of its load on each: 15-fin gates
-behind 6-fin transmission gates, and 17 fins on line31. The line has 31 stages of 8 fins, and the binary
-loads are 9 fins an lsb. With 6-fin stages and loads in proportion, the first pulse after start-up, which
+Each unit was then spread over four taps, two of each edge, with a quarter of its load on each: 15-fin gates
+behind 6-fin transmission gates, and 17 fins on line31. That line had 31 stages of 8 fins, and the binary
+loads were 9 fins an lsb. With 6-fin stages and loads in proportion, the first pulse after start-up, which
 reaches line1 about 12 ps short, still died at the last taps at ss_hot with doubled wire loads. For about
 the same range, switches of 6 fins with 14-fin gates passed that pulse where 5 fins with 17-fin gates lost
-it. The line holds 215 transistors against 145.
+it. The line held 215 transistors against 145.
 
-At code 63 the line now takes 535 ps from in to out at ss_hot with doubled wire loads, so the bench's code
-switching moved. Unit k is switched off 140 + 65k ps after the source edge of the last edge measured, once
+At code 63 that line took 535 ps from in to out at ss_hot with doubled wire loads, so the bench's code
+switching moved. Unit k was switched off 140 + 65k ps after the source edge of the last edge measured, once
 that edge has left the unit's taps at ss_hot with doubled wire loads. At ff the next edge can already be on
-them, so each first code under a new value of c5..c3 now runs two more edges instead of one before it is
+them, so each first code under a new value of c5..c3 runs two more edges instead of one before it is
 measured. With one more edge, the characterisation's sweep (one edge a code) read codes 55, 47 and 39 11.7,
 5.8 and 1.7 ps high at ff_cold. The earlier 150 + 44k ps switched unit 7 under the measured edge and read
-code 56 5 ps low. The run ends 600 ps after the last edge, because code 0 takes 346 ps at ss_hot with
+code 56 5 ps low. The run ends 600 ps after the last edge, because code 0 took 346 ps at ss_hot with
 doubled wire loads and the last edge was cut off at 400 ps.
 
-The deskew bench gives, on the schematic (``signoff sim signoff/domcap.toml deskew --corner C --at
+The deskew bench gave for that line, on the schematic (``signoff sim signoff/domcap.toml deskew --corner C --at
 wire_scale=1,2 -j 2``), with wire_scale 1 / 2:
 
 =======  =================  ==================  =============  ===========
@@ -1037,3 +1037,60 @@ The line's insertion delay is about 300 ps at code 0 at ss, and inverter delay i
 kit grows by 6 to 9.5% from 0 to 105 C for every threshold flavour (lvt, rvt, slvt and sram chains at ss
 and ff), so the line alone moves the sampling clock by 29.5 ps at code 28 and 34.1 ps at code 47 at ss,
 against 15.8 ps for the data at the slicer input and 21.2 ps for rx_clk at the end of the spine.
+
+The line was shortened to cut that delay. It now has a 3-fin first stage, a 9:8 stage and 13 stages of 14:12
+fins (pmos:nmos) ahead of the 12-fin output, with loads on the 14 taps line2 to line15. c0 to c2 load line2
+and line3, and each thermometer unit is two 4-lsb halves on adjacent taps of opposite edges, a 9+9-fin
+transmission gate into a 95-fin nmos gate each. The units run from unit7 next to the input to unit1 next to
+the output, so the units ahead of one that switches are off and its edge arrives at a fixed time. With equal
+fins the loaded taps rose slower than they fell at ss, and the high phase grew by 37 ps over the line at
+ss_hot with doubled wire loads, hence the 14:12 skew. The delay from 0 to 105 C, single wire loads (deskew
+bench, schematic):
+
+====  ==========================  ==========================  ==========================
+code  31 stages, ss (ps)          15 stages, ss (ps)          15 stages, ff (ps)
+====  ==========================  ==========================  ==========================
+0     300.6 to 324.5, +23.9       152.5 to 164.3, +11.8       90.0 to 97.7, +7.7
+16    339.0 to 366.2, +27.2       181.7 to 195.4, +13.7       110.6 to 120.1, +9.6
+32    377.7 to 408.2, +30.5       211.3 to 226.1, +14.8       131.4 to 142.8, +11.4
+48    416.3 to 450.1, +33.8       241.2 to 257.4, +16.2       152.1 to 165.3, +13.3
+63    453.5 to 490.3, +36.8       270.3 to 286.9, +16.7       172.9 to 187.9, +15.0
+====  ==========================  ==========================  ==========================
+
+On the held codes the lane bench then gave, the worse slicer on each side:
+
+=======  ===================================  ==========  ========================
+corner   codes trained at                     bit errors  early / late margin (UI)
+=======  ===================================  ==========  ========================
+ss_cold  ss_hot: deskew 25/23, strobe_sel 1   0 in 127    0.310 / 0.542
+ss_hot   ss_cold: deskew 33/31, strobe_sel 1  0 in 127    0.679 / 0.146
+ff_cold  ff_hot: deskew 39/39, strobe_sel 0   0 in 127    0.304 / 0.636
+ff_hot   ff_cold: deskew 43/43, strobe_sel 0  0 in 127    0.528 / 0.389
+=======  ===================================  ==========  ========================
+
+The late margin at ss_hot on the ss_cold codes, 11.4 ps, is the smallest. The lane on its own codes stayed
+error-free at all five corners, and the energy at tt fell from 0.144 to 0.126 pJ/bit.
+
+Before this line, these failed (deskew bench copies at ss_hot and ff_cold):
+
+- Varactor loads, an nmos gate on the tap with its source and drain driven from the code. The gate's
+  capacitance when off was larger than the switched part, so each step cost more than one step of code-0
+  delay.
+- A large gate behind a small switch (about 1:20). It cost the least code-0 delay, but the load's slow
+  tail held the taps 0.1 V short of the rails at ss_hot with doubled wire loads, and the line grew any duty
+  error until pulses died.
+- Eight loaded taps (code 0 at 115 ps), whose duty cycle ran away at code 63 at ss_hot with doubled wire
+  loads, and 10 loaded taps behind an unloaded buffer (code 0 at 134 to 147 ps), which lost 45 % duty pulses
+  at line6 to line8. Twelve loaded taps gave 157 ps at code 0 but only 72 ps of range at ff_cold.
+- Eight lsb on the 8-fin line2, which never reached the rail.
+- Lighter loads (12:60 and 14:45 fins of switch to gate) on 14 taps, which lost the spine's first pulse and
+  gave 77 ps of range at ff_cold.
+
+The shorter line costs duty tolerance. At ss_hot its delay at code 63 moves 1.11 ps for each ps of input
+high-phase error (286.9 to 295.6 ps for a 45 % duty input) against 0.34 before, and with doubled wire loads a
+45 % duty input loses pulses. The spine's first pulse after start-up is 64 ps high at ss_hot with doubled
+wire loads, and at code 63 the line loses it, so the deskew bench holds c5 low until the first edge has
+passed. Code 0 takes 175.4 ps there, over the 150 ps of the design review. These stay in signoff/pending
+(deskew_duty). Each loaded stage at ss_hot settles only partly within a half period, and each adds about
+10 ps at code 0, so with switched gate loads no arrangement tried kept both a short line and the duty
+tolerance.

@@ -427,8 +427,8 @@ below; L15 above is the transmit clock's.
      - The deskew line lost pulses at ss_cold and ss_hot: with every unit on, each tap's high phase came out
        shorter than it went in, and the last taps dropped 4 to 12 pulses, so the bench printed no figures.
      - blocking
-     - Each unit is spread over four taps with a quarter of its load on each, on 31 stages of 8 fins
-       (doc/design_notes.rst, "Deskew with doubled wire loads").
+     - Each unit's load is split over taps of both edges, now on a line of 15 stages (doc/design_notes.rst,
+       "Deskew with doubled wire loads" and "Codes held across the temperature range").
      - ``deskew.deskew_step``, ``deskew.deskew_range`` and ``deskew.deskew_monotonic`` at both scales
        (doc/wire2.rst); the duty sensitivity stays in signoff/pending (deskew_duty).
    * - W3
@@ -444,7 +444,7 @@ below; L15 above is the transmit clock's.
      - At ss_hot with doubled loads the receive spine is slew-limited as the transmit spine was: rx_clk and
        rx_clkb swing about 0.07 to 0.54 V at the far end and rx_clkb is high for 49 ps of 156 ps.
      - major
-     - Open. With doubled loads the lane bench stops at ss_hot in its characterisation, where no source that it can shape gives the odd deskew line a 49.2 ps high phase.
+     - Open. With doubled loads the lane bench stops at ss_cold and ss_hot in its characterisation, where the even deskew line loses pulses with the 54 % high phase that the spine leaves it.
      - ``lane.prbs_corners`` at wire_scale 2 (doc/wire2.rst); signoff/pending (wire2).
    * - W5
      - tx_mux4's second-stage latch X2b closes as c1b falls, and its master X2a changes d2_b 3.1 to 10 ps
@@ -543,6 +543,12 @@ the repair, and each failed there as its row describes.
      - Duty within 50 +- 1.5 % at every corner and offset, with a duty figure on the path deck.
      - Not built yet. The path deck's duty figure at every corner comes with the margins with doubled wire
        loads (signoff/pending, deskew_duty), and the duty over offsets with the offset sweep (P2).
+   * - C8
+     - Codes trained at one end of 0 to 105 C sampled on the transitions at the other: 7 errors at ss_hot.
+     - blocking
+     - A 15-stage deskew line with half the drift.
+     - ``lane.held_codes_errors``, ``lane.held_codes_bits`` and ``lane.held_codes_margin`` at the four extreme
+       corners.
    * - G1
      - A train written while WAKE runs (2, 5 or 10 ctl_clk cycles after the first) completes the repeated
        request at once, so the sequencer reaches STEER within 30 ns and settle stays high into ACTIVE. A stop

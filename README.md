@@ -158,42 +158,49 @@ characterises the blocks at its corner, trains 16 bits on the model with the log
 lane on bit 0's trained codes: 48 preamble bits (40 of 1010 with settle for the first 32, then 8 of the level
 pattern) and 127 PRBS7 bits, with a 3 ps maximum step; the plate's baseline drift is read on two
 front-end decks (driver, plate and rx_amp) at a 1 ps step, one from each idle state. A run this short shows no low error rate, and
-ngspice's devices add no noise in transient.
+ngspice's devices add no noise in transient. At ss_cold, ss_hot, ff_cold and ff_hot the bench also
+characterises and trains at the other end of 0 to 105 C, with that end's header, and runs the transistor lane
+again on the codes found there, because trained codes are kept through IDLE for any length of time. The
+held run's bits are placed where the corner's own run puts them, and its margins are taken from the slicer's
+clock edge plus its characterised sampling delay. A sampling instant that moved by a whole bit would show
+as a change of latency, which the bench prints (held_latency_bits); none did.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| trained codes of bit 0: steer, vref even/odd, deskew even/odd, strobe_sel | | 1, 61/61, 36/37, 0 | 1, 62/62, 28/28, 1 | 1, 62/62, 47/46, 0 | 1, 61/61, 38/38, 0 | 1, 61/62, 26/26, 0 |
+| trained codes of bit 0: steer, vref even/odd, deskew even/odd, strobe_sel | | 1, 61/61, 21/21, 0 | 1, 62/62, 33/31, 1 | 1, 62/62, 25/23, 1 | 1, 62/62, 43/43, 0 | 1, 62/61, 39/39, 0 |
 | PRBS7 bit errors over 127 bits, transistors | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the slicer input (mV) | 70 at ss | 250 | 217 | 206 | 287 | 270 |
-| eye width at the slicer input (UI) | 0.5 at ss | 0.89 | 0.80 | 0.81 | 0.94 | 0.92 |
-| model eye height against transistors (%) | 20 | 0.3 | 1.5 | 0.2 | 3.5 | 5.5 |
-| sampling margin, even / odd (mV) | | 124 / 124 | 105 / 107 | 101 / 99 | 135 / 135 | 130 / 127 |
-| centring error (ps) | 10 | 4.5 | 6.8 | 8.9 | 3.2 | 4.5 |
-| energy, transmit and receive, clock over 16 bits (pJ/bit) | 0.6 at tt | 0.144 | 0.120 | 0.134 | 0.167 | 0.165 |
+| PRBS7 bit errors over 127 bits on the codes trained at the other end of 0 to 105 C, transistors | 0 | | 0 | 0 | 0 | 0 |
+| least early or late sampling margin on those codes, either slicer (UI) | 0.1 | | 0.310 | 0.146 | 0.304 | 0.389 |
+| eye height at the slicer input (mV) | 70 at ss | 251 | 217 | 205 | 284 | 271 |
+| eye width at the slicer input (UI) | 0.5 at ss | 0.89 | 0.80 | 0.81 | 0.84 | 0.94 |
+| model eye height against transistors (%) | 20 | 0.1 | 1.3 | 0.0 | 4.8 | 5.3 |
+| sampling margin, even / odd (mV) | | 124 / 123 | 105 / 106 | 97 / 101 | 130 / 129 | 126 / 130 |
+| centring error (ps) | 10 | 8.6 | 5.3 | 6.1 | 7.9 | 1.2 |
+| energy, transmit and receive, clock over 16 bits (pJ/bit) | 0.6 at tt | 0.126 | 0.115 | 0.113 | 0.170 | 0.172 |
 | plate baseline drift, idle low / idle high (mV) | 5 | 0.93 / 0.92 | 2.57 / 2.52 | 1.64 / 1.66 | 1.49 / 1.60 | 2.01 / 2.01 |
 | rx_amp gain | 0.8 to 1.3 | 1.06 | 1.08 | 1.05 | 1.06 | 1.02 |
 | rx_amp linearity over 200 mV either side (%) | 10 | 3.0 | 2.3 | 5.7 | 2.4 | 4.9 |
 | slicer decision for 20 mV with ref_dac driving the reference, worst of the lower / upper half of its span (ps) | 40 | **48.8 / 46.9** | **63.7 / 61.9** | **68.3 / 63.8** | 36.8 / 35.8 | **40.2** / 37.3 |
 | cold training of 16 bits on the model (us) | 20 | 6.09 | 6.09 | 6.09 | 6.09 | 6.09 |
-| warm wake on the model (words) | 32 | 9 | 9 | 9 | 9 | 9 |
+| warm wake on the model (words) | 32 | 9 | 9 | 9 | 10 | 10 |
 | nominal 1 um gap, no offset: bits flagged after training | 0 | 0 | 0 | 0 | 0 | 0 |
 | ref_dac settling margin against the search's wait (ns) | 0 | 8.1 | 2.9 | 2.9 | 12.4 | 12.4 |
 | slicer threshold error after the level search, worst of 20 seeds and 4 cases (mV) | 12 | 10.45 | 7.67 | 11.73 | 10.75 | 9.88 |
 | slicer raw offset sigma (mV) | | 15.7 | 16.6 | 17.9 | 14.0 | 15.5 |
-| deskew largest step (ps) | 4 | 2.36 | 2.83 | 2.89 | 2.02 | 2.03 |
-| deskew smallest step (ps) | above 0 | 0.74 | 0.99 | 1.35 | 0.50 | 0.64 |
-| deskew range over 64 codes (ps) | 80 | 121 | 153 | 166 | 94 | 103 |
+| deskew largest step (ps) | 4 | 2.10 | 2.51 | 2.46 | 2.13 | 2.16 |
+| deskew smallest step (ps) | above 0 | 0.92 | 1.05 | 0.61 | 0.80 | 0.77 |
+| deskew range over 64 codes (ps) | 80 | 100 | 118 | 123 | 83 | 90 |
+| deskew delay at code 0 (ps) | | 118 | 153 | 164 | 90 | 98 |
 | deser4 framing errors, 8 strobe phases, both strobe_sel, odd skew -40 and +40 ps | 0 | 0 | 0 | 0 | 0 | 0 |
 | deser4 first shift latch, least set-up / hold against the slicer driving it (ps) | 10 / 10 | 53.6 / 100.6 | 43.8 / 109.5 | 43.8 / 109.7 | 59.8 / 94.7 | 59.0 / 95.5 |
 
 Bold figures miss their limit and are listed in `signoff/pending` with their reasons; the slicer decision
 time is a project row from the design review, not a row of the specification. Its deck sweeps the reference
 code over ref_dac's whole span, and the worst code is 0 at every corner. At tt the transmit side takes 0.018
-pJ/bit, the receive side 0.108 pJ/bit and one sixteenth of the clock path 0.018 pJ/bit, of which 0.011 is
+pJ/bit, the receive side 0.090 pJ/bit and one sixteenth of the clock path 0.018 pJ/bit, of which 0.011 is
 drawn from vdd_ctx (the forwarded clock's transmitter and the transmit dividers and spine) and 0.007 from
-vdd_crx (clk_rx and the receive dividers and spine). The receive side rose from 0.073 pJ/bit with the
-four-tap deskew units, which take 215 transistors a line against 145 before. The lane holds 1,546
-transistors, and the bench adds 46 as the receive logic's inputs and the other 15 bits' clock loads on both
+vdd_crx (clk_rx and the receive dividers and spine). Each deskew line holds 141 transistors. The lane holds
+1,398 transistors, and the bench adds 46 as the receive logic's inputs and the other 15 bits' clock loads on both
 spines; its deck ran 211 to 212 UI in 215 to 253 CPU seconds, 1.0 to 1.2 CPU seconds a bit. The tt deck at a
 2 ps step, run with the sparse solver in place of KLU, received the same 192 bits as with KLU (an earlier
 tree).
@@ -229,10 +236,12 @@ lane at 16 Gb/s are not built yet, so the item stands in `signoff/pending` (cpu_
 
 `make wire2` ran the lane, deskew, slicer and framing benches at the five corners with every wire load at
 wire_scale 1 and 2 (doc/wire2.rst, generated from that run, schematic). With doubled loads deskew and framing
-hold every row at every corner, and the lane runs error-free at tt, ff_cold and ff_hot. The slicer bench
-stops at ss_cold and ss_hot on the slicer's decision memory, and the lane bench stops there before its
-transistor lane, at ss_cold in training and at ss_hot in characterisation (doc/design_review.rst, W3 and
-W4); these stand in `signoff/pending` (wire2).
+hold every row at every corner, and the lane runs error-free at tt, ff_cold and ff_hot, also on the codes
+trained at the other end of the temperature range (0.32 UI of margin at both ff corners). The slicer bench
+stops at ss_cold and ss_hot on the slicer's decision memory, and the lane bench stops there in its
+characterisation, where the even deskew line loses pulses with the 54 % high phase that the slew-limited
+receive spine leaves it (doc/design_review.rst, W3 and W4); these stand in `signoff/pending` (wire2,
+deskew_duty).
 
 Plots: `doc/eye_tt.png` (the tt lane's eye at the slicer input) and `doc/margin_ss_cold.png` (each
 slicer's margin against its sampling instant over the 127 bits at ss_cold), drawn from the lane bench's runs
