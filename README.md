@@ -245,7 +245,7 @@ deskew_duty).
 
 Plots: `doc/eye_tt.png` (the tt lane's eye at the slicer input) and `doc/margin_ss_cold.png` (each
 slicer's margin against its sampling instant over the 127 bits at ss_cold), drawn from the lane bench's runs
-in the CI run above, and `doc/training_trace.png` (references, levels and deskew codes over the cold
+on this tree's netlists (signoff sim at tt and ss_cold, whose figures are those above), and `doc/training_trace.png` (references, levels and deskew codes over the cold
 training of 16 bits on the model, tt), from a model run on an earlier tree, before the transmit spine and
 the four-tap deskew units; each is written by the script beside it in `benches/`.
 
