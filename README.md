@@ -201,7 +201,8 @@ pJ/bit, the receive side 0.090 pJ/bit and one sixteenth of the clock path 0.018 
 drawn from vdd_ctx (the forwarded clock's transmitter and the transmit dividers and spine) and 0.007 from
 vdd_crx (clk_rx and the receive dividers and spine). Each deskew line holds 141 transistors. The lane holds
 1,398 transistors, and the bench adds 46 as the receive logic's inputs and the other 15 bits' clock loads on both
-spines; its deck ran 211 to 212 UI in 215 to 253 CPU seconds, 1.0 to 1.2 CPU seconds a bit. The tt deck at a
+spines; its deck ran 211 to 212 UI in 277 to 328 CPU seconds in the CI run, 1.3 to 1.6 CPU seconds a bit, and the
+held deck in 267 to 295 CPU seconds. The tt deck at a
 2 ps step, run with the sparse solver in place of KLU, received the same 192 bits as with KLU (an earlier
 tree).
 
@@ -223,14 +224,14 @@ applies six planted patches (tests/faults/assertions/), one for each group of as
 each fired its assertion in its logic bench case (6 of 6, 274 CPU seconds, outside CI).
 
 CI (`.ci/run` on a clean clone beside a copy of shared with an empty HOME, which also builds the model and
-runs the unit tests) took 15 minutes on 8 threads and 76 CPU minutes, with nothing else running. Its
-`signoff run` took about 71 CPU minutes against the budget of 195: lane 31.0 (5.9 to 6.7 a corner), model
-9.1, slicer 6.6, deskew 4.2, framing 2.7, logic 2.1, plates 0.03 and the four planted faults about 15.5
-(ref_dac 9.1, deskew 4.4, stage time-out about 2, plate units 0.03). A run of the same benches just before
-it, on a tree that differs only in the testbench's wiring of the wake limit, took 83 CPU minutes. The same benches read about twice as
-many CPU minutes in the CI runs of the tree before the sequence repairs (175 to 191 for the signoff run,
-lane 80 to 84), which ran on another machine; the lane figures of both are identical. The flow and the
-lane at 16 Gb/s are not built yet, so the item stands in `signoff/pending` (cpu_budget).
+runs the unit tests) took 21 minutes on 8 threads and 117 CPU minutes, with nothing else running, so about
+an hour on 2 cores. Its `signoff run` took about 111 CPU minutes against the budget of 195: lane 63.6 (7.7
+at tt and 13.6 to 14.8 at each extreme corner, where it characterises, trains and runs the lane at both ends
+of the temperature range), model 9.4, slicer 9.1, deskew 4.1, framing 3.8, logic 2.5, plates 0.04 and the
+four planted faults about 19 (ref_dac 11.8, deskew 4.5, the stage time-out's Verilator build and case, plate
+units 0.04). The lane is over its share of 55 by the held runs, about 7 CPU minutes at each extreme corner,
+while the whole run stays within the budget. The flow and the lane at 16 Gb/s are not built yet, so the item
+stands in `signoff/pending` (cpu_budget).
 
 ### Doubled wire loads
 
