@@ -91,8 +91,7 @@ def start_other_end(folder, temp):
 
 
 def finish_other_end(folder, process):
-    _, status, _ = os.wait4(process.pid, 0)
-    if os.waitstatus_to_exitcode(status) != 0:
+    if process.wait() != 0:
         raise RuntimeError(f"training at the other end of the temperature range failed, see {OTHER_END}/codes.log")
     return codes.read_codes(folder / OTHER_END / "train" / "codes.txt")[0]
 
@@ -327,6 +326,25 @@ def sampling(run, results, stream, vdd, t_first=None):
     return t_first, bits, shift, errors, checked, even, odd
 
 
+def margin_figures(even, odd, prefix=""):
+    """Both slicers' voltage and timing margins, the times in UI."""
+    return {f"{prefix}{name}_{figure}": value
+            for name, margins in (("even", even), ("odd", odd))
+            for figure, value in (("margin_mv", margins.volts * 1e3), ("early_ui", margins.early / UI),
+                                  ("late_ui", margins.late / UI))}
+
+
+def code_figures(settings, prefix=""):
+    """Bit 0's trained codes and flags."""
+    return {f"{prefix}steer_position": settings["steer"],
+            f"{prefix}vref_even_code": settings["vref_even"],
+            f"{prefix}vref_odd_code": settings["vref_odd"],
+            f"{prefix}deskew_even_code": settings["deskew_even"],
+            f"{prefix}deskew_odd_code": settings["deskew_odd"],
+            f"{prefix}strobe_sel": settings["strobe_sel"],
+            f"{prefix}training_flags": settings["flags"]}
+
+
 def codes_only():
     """Characterise and train at the run's corner; the logic writes the codes to train/codes.txt."""
     folder, vdd = stimulus.environment("lane")
@@ -406,7 +424,6 @@ def main():
     model_first = eye.bit_start(model_time, model_amp, UI, bits, predicted - UI / 2, predicted + UI / 2)
     model_eye = eye.fold(model_time, model_amp, UI, model_first, bits)
 
-
     window = (t_first, t_first + PRBS_BITS * UI)
     joules = {name: energy.supply_energy(run["time"], run[f"i(v{name})"], vdd, *window)
               for name in ("tx", "rx", "ctx", "crx")}
@@ -432,20 +449,9 @@ def main():
         "baseline_drift_mv": max(drift.values()) * 1e3,
         "baseline_drift_idle_low_mv": drift["low"] * 1e3,
         "baseline_drift_idle_high_mv": drift["high"] * 1e3,
-        "even_margin_mv": even.volts * 1e3,
-        "even_early_ui": even.early / UI,
-        "even_late_ui": even.late / UI,
-        "odd_margin_mv": odd.volts * 1e3,
-        "odd_early_ui": odd.early / UI,
-        "odd_late_ui": odd.late / UI,
+        **margin_figures(even, odd),
         "centring_error_ps": max(abs(even.centring_error), abs(odd.centring_error)) * 1e12,
-        "steer_position": settings["steer"],
-        "vref_even_code": settings["vref_even"],
-        "vref_odd_code": settings["vref_odd"],
-        "deskew_even_code": settings["deskew_even"],
-        "deskew_odd_code": settings["deskew_odd"],
-        "strobe_sel": settings["strobe_sel"],
-        "training_flags": settings["flags"],
+        **code_figures(settings),
         "latency_bits": shift,
         "transistor_bits": round(stop / UI),
     }
@@ -459,20 +465,9 @@ def main():
             "held_bit_errors": held_errors,
             "held_bits_checked": held_checked,
             "held_margin_ui": min(held_margins) / UI,
-            "held_even_margin_mv": held_even.volts * 1e3,
-            "held_even_early_ui": held_even.early / UI,
-            "held_even_late_ui": held_even.late / UI,
-            "held_odd_margin_mv": held_odd.volts * 1e3,
-            "held_odd_early_ui": held_odd.early / UI,
-            "held_odd_late_ui": held_odd.late / UI,
+            **margin_figures(held_even, held_odd, "held_"),
             "held_latency_bits": held_shift,
-            "held_vref_even_code": held["vref_even"],
-            "held_vref_odd_code": held["vref_odd"],
-            "held_deskew_even_code": held["deskew_even"],
-            "held_deskew_odd_code": held["deskew_odd"],
-            "held_strobe_sel": held["strobe_sel"],
-            "held_steer_position": held["steer"],
-            "held_training_flags": held["flags"],
+            **code_figures(held, "held_"),
         }
     figures["cpu_minutes"] = cpu_minutes()
     for name, value in figures.items():
